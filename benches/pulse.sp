@@ -1,0 +1,26 @@
+pulse bench of the baofe channel: gain, linearity and peaking time
+.include fixture.spice
+.save v(edge) i(vinj) v(shaper_out) v(out)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* injection capacitance as simulated, so that each step gives its nominal charge
+alterparam amp = 0.1
+reset
+tran 0.5n 400n 0 0.5n
+meas tran cal_q integ i(vinj) from=0 to=400n
+let cinj = cal_q/0.1
+set cinj_f = $&cinj
+
+foreach q 0 10 25 50 75 100
+  let a = $q*1e-15/$cinj_f
+  alterparam amp = $&a
+  reset
+  tran 0.5n 2u 0 0.5n
+  wrdata pulse_q{$q}.dat v(edge) i(vinj) v(shaper_out) v(out)
+end
+.endc
+.end

@@ -1,0 +1,174 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import ELECTRON_FC, baseline, charge_fc, edge_time, enc_electrons, line_fit, pulse_peak, rising_edges, spread
+from .waves import MeasureError, read_wrdata, reached_end
+
+STOP = 2e-6
+COLUMNS = ["v(edge)", "i(vinj)", "v(shaper_out)", "v(out)"]
+PULSE_CHARGES = [0, 10, 25, 50, 75, 100]
+CHANNEL_CHARGES = {0: 0, 1.5: 0, 10: 1, 100: 1}
+WALK_CHARGES = [10, 20, 40, 70, 100]
+REST_COLUMNS = ["v(xdut.avg)", "v(thr)", "v(xdut.arm)", "v(xdut.fire)"]
+
+# printed where a run could not give a figure: each fails its row
+FAILED = {
+    "function_ok": 0,
+    "gain_mv_fc": 0,
+    "inl_pct": 999,
+    "peaking_ns": 999,
+    "walk_ns": 999,
+    "enc_e": 99999,
+}
+
+
+def tag(charge):
+    return "q" + f"{charge:g}"
+
+
+def label(charge):
+    """A figure name may not hold a dot, so 1.5 fC is labelled q1p5."""
+    return tag(charge).replace(".", "p")
+
+
+class ChargeRun:
+    """One charge of a bench: injected charge, shaper pulse and out's edges.
+
+    A run that stopped short of its end time keeps complete = False and no
+    edges, so every figure that needs it fails instead of reading a part.
+    """
+
+    def __init__(self, folder, bench, charge, vdd):
+        path = Path(folder) / f"{bench}_{tag(charge)}.dat"
+        data = read_wrdata(path, COLUMNS)
+        t = data["scale"]
+        self.charge = charge
+        self.vdd = vdd
+        self.t = t
+        self.shaper = data["v(shaper_out)"]
+        self.complete = reached_end(t, STOP)
+        self.t0 = float("nan")
+        self.measured_fc = float("nan")
+        self.edges = np.array([])
+        self.out_at_edge = float("nan")
+        if not self.complete:
+            return
+        self.t0 = edge_time(t, data["v(edge)"])
+        self.measured_fc = charge_fc(t, data["i(vinj)"])
+        self.edges = rising_edges(t, data["v(out)"], 0.3 * vdd, 0.7 * vdd) - self.t0
+        self.out_at_edge = float(np.interp(self.t0, t, data["v(out)"]))
+
+    def pulses_ok(self, expected):
+        return self.complete and len(self.edges) == expected and self.out_at_edge < 0.3 * self.vdd
+
+
+def expected_pulses(charge):
+    return 0 if charge < 2 else 1
+
+
+def pulse(folder, vdd):
+    runs = [ChargeRun(folder, "pulse", charge, vdd) for charge in PULSE_CHARGES]
+    lines = []
+    ok = all(run.pulses_ok(expected_pulses(run.charge)) for run in runs)
+    lines.append(("pulse_count_ok", int(ok)))
+    if not ok:
+        return lines + [(name, FAILED[name]) for name in ("gain_mv_fc", "inl_pct", "peaking_ns")]
+
+    peaks = {}
+    for run in runs[1:]:
+        amplitude, peaking, _ = pulse_peak(run.t, run.shaper, run.t0)
+        peaks[run.charge] = (amplitude, peaking)
+
+    # the 0 fC run has no peak of its own, so it is read at the 10 fC peaking time
+    quiet = runs[0]
+    at = quiet.t0 + peaks[PULSE_CHARGES[1]][1]
+    amplitudes = [float(np.interp(at, quiet.t, quiet.shaper)) - baseline(quiet.t, quiet.shaper, quiet.t0)]
+    amplitudes += [peaks[run.charge][0] for run in runs[1:]]
+
+    charges = [run.measured_fc for run in runs]
+    charges[0] = 0.0
+    slope, _, inl = line_fit(charges, np.array(amplitudes) * 1e3)
+    lines.append(("gain_mv_fc", slope))
+    lines.append(("inl_pct", 100 * inl))
+    for run in runs[1:]:
+        lines.append(("peaking_ns", peaks[run.charge][1] * 1e9))
+    for run in runs:
+        lines.append((f"charge_{label(run.charge)}_fc", run.measured_fc))
+    return lines
+
+
+def channel(folder, vdd):
+    runs = [ChargeRun(folder, "channel", charge, vdd) for charge in CHANNEL_CHARGES]
+    lines = [(f"pulses_{label(run.charge)}", len(run.edges) if run.complete else -1) for run in runs]
+    ok = all(run.pulses_ok(CHANNEL_CHARGES[run.charge]) for run in runs)
+    return lines + [("function_ok", int(ok))]
+
+
+def walk(folder, vdd):
+    runs = [ChargeRun(folder, "walk", charge, vdd) for charge in WALK_CHARGES]
+    first = runs[0]
+    if not all(run.complete for run in runs):
+        return [("walk_pulses_ok", 0), ("walk_ns", FAILED["walk_ns"])]
+    rest = read_wrdata(Path(folder) / f"walk_{tag(first.charge)}.dat", REST_COLUMNS)
+    before = first.t0 - 1e-9
+    rest = {name: float(np.interp(before, rest["scale"], rest[name])) for name in REST_COLUMNS}
+    baseline = float(np.interp(before, first.t, first.shaper))
+    threshold = rest["v(thr)"] + rest["v(xdut.avg)"] - baseline
+    arm_rest = rest["v(xdut.arm)"]
+    fire_rest = rest["v(xdut.fire)"]
+    lines = [
+        ("baseline_v", baseline),
+        ("threshold_above_baseline_mv", threshold * 1e3),
+        ("arm_rest_v", arm_rest),
+        ("fire_rest_v", fire_rest),
+    ]
+    quiet = arm_rest < 0.3 * vdd and fire_rest < 0.3 * vdd
+    ok = quiet and all(run.pulses_ok(1) for run in runs)
+    lines.append(("walk_pulses_ok", int(ok)))
+    if not ok:
+        return lines + [("walk_ns", FAILED["walk_ns"])]
+    for run in runs:
+        lines.append((f"delay_{label(run.charge)}_ns", run.edges[0] * 1e9))
+    lines.append(("walk_ns", spread([run.edges[0] for run in runs]) * 1e9))
+    return lines
+
+
+def noise(folder, vdd):
+    spectrum = read_wrdata(Path(folder) / "noise_spectrum.dat", ["onoise_spectrum"])
+    run = ChargeRun(folder, "noise", 1, vdd)
+    if not run.complete:
+        return [("enc_e", FAILED["enc_e"])]
+    amplitude, peaking, _ = pulse_peak(run.t, run.shaper, run.t0)
+    electrons = run.measured_fc / ELECTRON_FC
+    if electrons <= 0 or amplitude <= 0:
+        raise MeasureError("1 fC run gave no positive pulse")
+    enc = enc_electrons(spectrum["scale"], spectrum["onoise_spectrum"], amplitude / electrons)
+    return [("gain_1fc_mv", amplitude * 1e3), ("peaking_1fc_ns", peaking * 1e9), ("enc_e", enc)]
+
+
+BENCHES = {"pulse": pulse, "channel": channel, "walk": walk, "noise": noise}
+
+
+def format_lines(lines):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("measure: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        print(format_lines(BENCHES[argv[0]](folder, float(vdd))))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0

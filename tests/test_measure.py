@@ -1,0 +1,165 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synth
+from measure import MeasureError, crossings, enc_electrons, line_fit, pulse_peak, read_wrdata, rising_edges, spread
+from measure import benches
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_case(name, tmp_path):
+    case = synth.make(CASES / f"{name}.json", tmp_path)
+    lines = benches.BENCHES[case["bench"]](tmp_path, case["vdd"])
+    figures = {}
+    for key, value in lines:
+        figures.setdefault(key, []).append(value)
+    return case, figures
+
+
+# known answers
+
+def test_crossings_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0])
+    assert np.allclose(crossings(t, v, 1.0, "rise"), [0.5, 2.5])
+    assert np.allclose(crossings(t, v, 1.0, "fall"), [1.5])
+
+
+def test_rising_edges_ignore_ringing():
+    t = np.arange(8.0)
+    v = np.array([0.0, 1.0, 0.8, 1.0, 1.8, 1.7, 1.8, 0.0])
+    assert np.allclose(rising_edges(t, v, 0.54, 1.26), [2.5])
+
+
+def test_pulse_peak_known_shape():
+    t = np.arange(0, 400e-9, 0.5e-9)
+    v = synth.shaper_pulse(t, 100e-9, 0.25, 48e-9, 0.5)
+    amplitude, peaking, base = pulse_peak(t, v, 100e-9)
+    assert amplitude == pytest.approx(0.25, rel=1e-3)
+    assert peaking == pytest.approx(48e-9, abs=0.2e-9)
+    assert base == pytest.approx(0.5)
+
+
+def test_line_fit_residual():
+    x = [0, 10, 25, 50, 75, 100]
+    y = [5.0 * value for value in x]
+    y[-1] = 485.0
+    slope, intercept, worst = line_fit(x, y)
+    design = np.column_stack([x, np.ones(len(x))])
+    solution = np.linalg.lstsq(design, y, rcond=None)[0]
+    residual = np.array(y) - design @ solution
+    assert slope == pytest.approx(solution[0])
+    assert worst == pytest.approx(np.max(np.abs(residual)) / 485.0)
+    assert 0.01 < worst < 0.03
+
+
+def test_spread_in_either_order():
+    assert spread([3.0, 1.0, 2.0]) == pytest.approx(2.0)
+    assert spread([1.0, 3.0, 2.0]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        spread([1.0])
+
+
+def test_enc_of_white_noise():
+    freq = np.logspace(1, 10, 181)
+    density = np.full_like(freq, 1e-8)
+    assert enc_electrons(freq, density, 1e-6) == pytest.approx(1e-8 * np.sqrt(1e10 - 10) / 1e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        enc_electrons(freq[:100], density[:100], 1e-6)
+
+
+# bench cases
+
+@pytest.mark.parametrize(
+    "name",
+    ["channel_good", "channel_out_low", "channel_cut_50ns", "channel_double_pulse", "channel_fires_on_noise", "channel_out_stuck_high"],
+)
+def test_channel_cases(name, tmp_path):
+    case, figures = run_case(name, tmp_path)
+    assert figures["function_ok"] == [case["expect"]["function_ok"]]
+
+
+def test_pulse_linear(tmp_path):
+    _, figures = run_case("pulse_linear", tmp_path)
+    assert figures["gain_mv_fc"][0] == pytest.approx(5.0, rel=2e-3)
+    assert figures["inl_pct"][0] < 0.05
+    assert len(figures["peaking_ns"]) == 5
+    assert np.allclose(figures["peaking_ns"], 50.0, atol=0.2)
+
+
+def test_pulse_compressed(tmp_path):
+    _, figures = run_case("pulse_compressed", tmp_path)
+    charges = [0, 10, 25, 50, 75, 100]
+    amplitudes = [4.0 * charge for charge in charges]
+    amplitudes[-1] *= 0.97
+    _, _, worst = line_fit(charges, amplitudes)
+    assert figures["inl_pct"][0] == pytest.approx(100 * worst, rel=0.02)
+    assert figures["gain_mv_fc"][0] == pytest.approx(np.polyfit(charges, amplitudes, 1)[0], rel=3e-3)
+    assert np.allclose(figures["peaking_ns"], 45.0, atol=0.2)
+
+
+def test_pulse_positive_charge_gives_negative_gain(tmp_path):
+    _, figures = run_case("pulse_positive_charge", tmp_path)
+    assert figures["gain_mv_fc"][0] == pytest.approx(-5.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["walk_falling", "walk_rising", "walk_arm_high_at_rest", "walk_missing_pulse"])
+def test_walk_cases(name, tmp_path):
+    case, figures = run_case(name, tmp_path)
+    assert figures["walk_ns"][0] == pytest.approx(case["expect"]["walk_ns"], abs=0.05)
+
+
+def test_walk_reports_rest_levels(tmp_path):
+    _, figures = run_case("walk_falling", tmp_path)
+    assert figures["baseline_v"][0] == pytest.approx(0.5)
+    assert figures["threshold_above_baseline_mv"][0] == pytest.approx(15.0)
+
+
+def test_noise_white(tmp_path):
+    _, figures = run_case("noise_white", tmp_path)
+    electrons = 1.0 / 1.602176634e-4
+    expected = 1e-8 * np.sqrt(1e10 - 10) / (5e-3 / electrons)
+    assert figures["enc_e"][0] == pytest.approx(expected, rel=5e-3)
+
+
+# missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.channel(tmp_path, 1.8)
+
+
+def test_garbled_file_fails(tmp_path):
+    synth.make(CASES / "channel_good.json", tmp_path)
+    path = tmp_path / "channel_q10.dat"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        benches.channel(tmp_path, 1.8)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(a)\n" + "\n".join(f"{i} {i}" for i in range(20)))
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["v(b)"])
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_cli_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert benches.main(["channel"]) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert benches.main(["channel"]) == 1

@@ -1,0 +1,27 @@
+# Channel and bench notes
+
+These notes record the failures met while wiring the channel and writing its benches, and what was changed.
+
+## A parameter from a vector needs spaces
+
+`alterparam amp=$&a` is read as an empty value and the run goes on with the old amplitude. `alterparam amp = $&a`, with spaces around the sign, takes the vector's value.
+
+## Vectors do not outlive their plot
+
+The injection capacitance measured in the calibration transient is a vector of that plot, and the next `tran` opens a new plot without it, so every later amplitude came out invalid. The value is copied into a shell variable (`set cinj_f = $&cinj`) before the charges run.
+
+## A save list starves the noise analysis
+
+With a `.save` line in the deck, `noise` reported that no data was saved and stopped. The noise bench sets its save list in the control block after the noise analysis.
+
+## Sign of the source current
+
+ngspice counts a source's current into its positive node, so the integral of i(vinj) is positive for the negative charge that the step injects. The first measurement negated it and printed every charge as negative. The measurement tests hold the sign with a case of positive charge, which must give a negative gain.
+
+## A figure name with a dot is not read
+
+The count of out pulses at 1.5 fC was printed as `pulses_q1.5` and signoff skipped it. Figure names now write the decimal point as p (`pulses_q1p5`), while the waveform files keep the plain number.
+
+## The discriminator loads the shaper
+
+The comparators' inputs, the capacitive attenuator, the delay line and the slow average load shaper_out with about 1.5 pF at 1 to 5 MHz and 0.9 pF at 100 MHz, besides the 0.5 pF pad. The shaper's output stage runs at 100 uA to drive it.

@@ -18,4 +18,14 @@ The shaper is a CR stage, two pole sections and an output stage. The CR stage ta
 
 ## Open items of this cut
 
-The CR amplifier's loop has 34 degrees of phase margin at tt (at 18.5 MHz), below the 60 degree row. More second-stage current and more Miller capacitance moved it by a few degrees only, so the second pole is not the output node and is not yet found. The shaper's amplifiers and the CSA's load dominate the noise after M1 (see the noise table in the datasheet section of the README).
+The CR amplifier's loop has 34 degrees of phase margin at tt (at 18.5 MHz), below the 60 degree row. More second-stage current and more Miller capacitance moved it by a few degrees only. The cause is the feedback factor. R1 works against the 1.8 pF at the virtual ground (two Cpz and the amplifier's gate), so the factor falls from 1 to 0.14 between 4 MHz and the R1 C1 zero at 29 MHz, and the loop crosses unity on a slope of 40 dB a decade. The zero sits at 1/(2 pi R1 C1), which the shaping fixes, so the loop needs either a CR time constant well above the crossing's period or an amplifier several times faster.
+
+Two variants were simulated at tt_1v80_27C with the channel's pulse, noise and shaper_loop benches and then set aside, because each traded one row for another.
+
+| Variant | Gain | INL | Peaking | ENC | Least margin |
+|---|---|---|---|---|---|
+| this cut: C1 0.25 pF, R1 22 kOhm, poles 5.5 ns | 4.76 mV/fC | 0.25 % | 54.7 to 56.8 ns | 1920 e | 33.8 deg (CR loop) |
+| R1 44 kOhm (11 ns), poles 4 ns | 8.88 mV/fC | 0.71 % | 57.0 to 63.8 ns | 1565 e | 37.4 deg (first follower), CR loop 42.0 deg |
+| C1 0.4 pF, R1 27.5 kOhm (11 ns), poles 4 ns, Cf 1.45 pF | 5.20 mV/fC | 0.73 % | 54.5 to 55.4 ns | 1837 e | 37.4 deg (first follower), CR loop 46.4 deg |
+
+The longer CR time constant helps both the noise and the CR loop, as expected, but the shorter poles load the followers harder and the 100 fC pulse compresses. The shaper's amplifiers and the CSA's load dominate the noise after M1 (see the noise table in the design notes).

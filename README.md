@@ -5,9 +5,9 @@ Baofe is one readout channel of a 128-channel GEM tracking and trigger chip on S
 ```
  strip 20 pF, injection --+-- in --[csa_core: M1, Cf, Mf]--[csa: folded cascode]-- csa_out, csa_ls
                                                                                      |
-          [shaper: CR stage (Cpz, Mpz into a virtual ground at vcr), three RC poles, output stage] -- shaper_out
+          [shaper: CR stage (2 Cpz, 2 Mpz into a virtual ground at vcr), two RC poles, output stage with the third] -- shaper_out
                                                                                      |
-              [cfd: slow average, 0.5 attenuator, RC delay, preamp, held output stage] -- fire
+              [cfd: slow average, 0.5 attenuator, RC delay, coupled preamp, latch gated by arm] -- fire
               [arming: (shaper_out - average) against thr, hysteresis; out = arm AND fire] -- out
  iref 10 uA --[bias: one 10 uA sink a block, replica of M1 for vcr]
 ```

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes describe the first cut of the channel as built, where it leaves the plan, and the runs that the design review asked for. The failures met while sizing each block, with their causes and fixes, are kept beside this page in notes/csa.md, notes/shaper.md, notes/cfd.md and notes/channel.md. Every figure here is from the schematic.
+These notes describe the first cut of the channel as built, where it leaves the plan, and the runs that the design review asked for. The failures met while sizing each block, with their causes and fixes, are kept beside this page in notes/csa.md, notes/shaper.md, notes/cfd.md and notes/channel.md. Every figure here is from the schematic. The figures in the departures table come from the block benches used while sizing, which were not kept; those of the later sections name their runs.
 
 ## Departures from the plan
 

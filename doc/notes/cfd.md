@@ -1,6 +1,6 @@
 # Discriminator and arming design notes
 
-These notes record the failures met while sizing the constant-fraction discriminator (cfd) and the arming comparator (arming), and what was changed. Every figure is from the schematic, simulated with ngspice through `signoff sim` on a scratch configuration, with an ideal CR-RC^3 pulse (tau = 16.5 ns, 5 mV/fC) through 1 kOhm and 0.5 pF driving shaper_out.
+These notes record the failures met while sizing the constant-fraction discriminator (cfd) and the arming comparator (arming), and what was changed. Every figure is from the schematic, simulated with ngspice through `signoff sim` on a scratch configuration, with an ideal CR-RC^3 pulse (tau = 16.5 ns, 5 mV/fC) through 1 kOhm and 0.5 pF driving shaper_out. Those scratch decks were not kept in the repository, so the figures here are a record of the sizing, not of a run that can be repeated from it.
 
 ## An lvt pfet input pair cannot meet the offset budget
 

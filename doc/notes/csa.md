@@ -1,6 +1,6 @@
 # Charge amplifier design notes
 
-These notes record the failures met while sizing the charge amplifier (csa and csa_core) and what was changed. Every figure is from the schematic, simulated with ngspice through `signoff sim` on a scratch configuration.
+These notes record the failures met while sizing the charge amplifier (csa and csa_core) and what was changed. Every figure is from the schematic, simulated with ngspice through `signoff sim` on a scratch configuration. Those scratch decks were not kept in the repository, so the figures here are a record of the sizing, not of a run that can be repeated from it.
 
 ## Feedback MOS could not be biased at the slow, cold corner
 

@@ -58,7 +58,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - One charge is timed at ss_1v62_m20C, the pulse bench keeps six charges, maxstep is 0.5 ns, each bench has its minutes, and no fault reruns the mismatch row.
      - timing run in the design notes, 3.2 s for one charge on the schematic, to be repeated once the core is extracted
    * - 10
-     - The pole capacitors rest below strong inversion at ss_1v62_m20C. The CR stage and the poles rest at vcr (0.72 V) and fall with signal, while a grounded nfet_01v8 capacitor needs 0.9 V or more. A pfet_01v8_lvt capacitor returned to vdd varied by 15 % over 0.35 to 0.72 V there in a C-V run.
+     - The pole capacitors rest below strong inversion at ss_1v62_m20C. The CR stage and the poles rest at vcr (0.72 V) and fall with signal, while a grounded nfet_01v8 capacitor needs 0.9 V or more. A pfet_01v8_lvt capacitor returned to vdd varied by 15 % over 0.35 to 0.72 V there in a scratch C-V run of the schematic, not kept.
      - serious
      - The poles sit on thick-oxide native nfet capacitors at the CR level, which are inverted from 0.35 V up at every corner. No divider or level shift is needed.
      - own row pole_cap_flatness (2.46 % at ss_1v62_m20C, listed as a miss of the 2 % bar)

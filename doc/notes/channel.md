@@ -24,4 +24,4 @@ The count of out pulses at 1.5 fC was printed as `pulses_q1.5` and signoff skipp
 
 ## The discriminator loads the shaper
 
-The comparators' inputs, the capacitive attenuator, the delay line and the slow average load shaper_out with about 1.5 pF at 1 to 5 MHz and 0.9 pF at 100 MHz, besides the 0.5 pF pad. The shaper's output stage runs at 100 uA to drive it.
+The comparators' inputs, the capacitive attenuator, the delay line and the slow average load shaper_out with about 1.5 pF at 1 to 5 MHz and 0.9 pF at 100 MHz, besides the 0.5 pF pad, in a scratch AC run of the two cells at tt on the schematic, not kept. The shaper's output stage runs at 100 uA to drive it.

@@ -1,4 +1,5 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
@@ -6,7 +7,7 @@ CORNER ?= tt_1v80_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv unit signoff test sim pending records clean
+.PHONY: all venv unit gds signoff test sim pending records crossings clean
 
 all: test
 
@@ -20,8 +21,15 @@ venv: $(PY)
 unit: venv
 	$(PY) -m pytest -q tests
 
+# the drawn input core, from its script
+gds: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: layout/csa_core.py
+	@mkdir -p build/gds
+	$(PYTHON_KLAYOUT) layout/csa_core.py $@
+
 # every configuration, whole; signoff exits 1 on a failure that is not pending
-signoff: venv
+signoff: venv gds
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(RUN) signoff run $$config || status=1; \
@@ -32,17 +40,26 @@ pending:
 
 test: unit signoff pending
 
-sim: venv
+sim: venv gds
 	$(RUN) signoff sim signoff/baofe.toml channel --corner $(CORNER)
 
 clean:
 	rm -rf build
 
 # recorded design runs, outside CI: cpu time of one charge, csa headroom, noise shares
-records: venv
+records: venv gds
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C | head -n 1
 	@grep "Total analysis time" build/signoff/runs.sim.charge_time/spec/charge_time/ss_1v62_m20C/run.log
 	$(RUN) signoff sim runs/runs.toml headroom --corner ss_1v62_m20C --schematic | head -n 1
 	$(RUN) signoff sim runs/runs.toml headroom --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --schematic | head -n 1
 	$(RUN) signoff sim runs/runs.toml noise_shares --corner tt_1v80_27C | head -n 1
 	@cat build/signoff/runs.sim.noise_shares/spec/noise_shares/tt_1v80_27C/post.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_1v62_m20C ss_1v98_m20C ff_1v62_85C ss_lowrc_1v62_m20C ss_lowrc_1v62_85C ff_highrc_1v98_m20C ff_highrc_1v98_85C
+
+crossings: venv gds
+	@for corner in $(CROSSINGS); do \
+	  $(RUN) signoff sim runs/crossings.toml channel pulse csa_loop shaper_loop pole_cv --corner $$corner \
+	    --out build/crossings/$$corner -j 4 | grep -v '^Not a sign-off'; \
+	done

@@ -1,25 +1,28 @@
 csa loop gain with the strip, double injection at the gate of m1
 .include ../spice/csa_core.spice
 .include ../spice/csa.spice
+.include ../spice/bias.spice
+.include ../spice/shaper.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib ib vss 10u
+iref vdd iref 10u
+xbias iref vcr ib_csa ib_sh ib_cfd ib_arm vdd vss bias
 
 * strip and injection capacitor
 cstrip in vss 20p
-xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 rinj inj step 50
 vstep step vss 0
 
-* shaper load, cpz into a virtual ground held at the m1 replica level
-xcpz vcr csa_out sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-xmrep vcr vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-irep vcr vss 6u
-cvcr vcr vss 1u
+* the shaper as the load, with its pad
+xshaper csa_out csa_ls vgf vcr shaper_out ib_sh vdd vss shaper
+cpad shaper_out vss 0.5p
+cwsh csa_out vss 20f
 
 * loop break: vprobe in series, iprobe into the return side
-xdut in fb csa_out csa_ls vgf ib vdd vss csa
+xcore in fb fold csa_out csa_ls vgf vdd vss csa_core
+xcsa fold csa_out csa_ls vgf vcr ib_csa vdd vss csa
 vret fb ret 0
 vprobe in ret dc 0 ac 0
 iprobe vss ret dc 0 ac 0

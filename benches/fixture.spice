@@ -1,24 +1,28 @@
 * the channel with its bench: strip, injection, reference, threshold and loads
 .include ../spice/channel.spice
-.param amp=0 tedge=100n
+.param amp=0 tedge=100n amp2=0 tedge2=5.1u ileak=0 ramp=0
 
 xdut in thr iref shaper_out out vdd vss channel
-vdd vdd 0 {vdd}
 vss vss 0 0
 
-* gem strip
-cstrip in vss 20p
+* supply, ramped from zero over 5 us where ramp = 1
+vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 5u {vdd})
 
-* step with a 50 ohm source and 1 ns edges into a kit mim, so charge = integral of i(vinj)
-vinj step 0 dc 0 ac 1 pwl(0 0 {tedge} 0 {tedge+1n} {-amp})
+* gem strip, with its leakage drawn out of the input
+cstrip in vss 20p
+ileak in vss dc {ileak}
+
+* steps with a 50 ohm source and 1 ns edges into a kit mim, so charge = integral of i(vinj)
+vinj step 0 dc 0 ac 1 pwl(0 0 {tedge} 0 {tedge+1n} {-amp} {tedge2} {-amp} {tedge2+1n} {-amp-amp2})
 rinj step inj 50
 xcinj inj in sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* bench marker of the injection edge, connected to nothing
+* bench markers of the injection edges, connected to nothing
 vedge edge 0 pwl(0 0 {tedge} 0 {tedge+1n} 1)
+vedge2 edge2 0 pwl(0 0 {tedge2} 0 {tedge2+1n} 1)
 
-* reference current from vdd, so that its power is in i(vdd)
-iref vdd iref 10u
+* reference current from vdd, so that its power is in i(vdd); it ramps with the supply
+iref vdd iref dc 10u pwl(0 {10u*(1-ramp)} 5u 10u)
 
 * arming threshold, a dac-like source of 10 kohm
 vthr thrsrc vss 15m

@@ -16,16 +16,16 @@ iib ib 0 10u
 
 xsh csa_out csa_ls vgf vcr out ib vdd 0 shaper
 
-* test pad, comparator inputs and wire
-cload out 0 0.74p
+* test pad, discriminator inputs and wire
+cload out 0 2.04p
 
 * one series voltage and one shunt current injection a loop, across each gate stopper
 vi0 xsh.g0 xsh.vg dc 0 ac 0
 ii0 0 xsh.vg dc 0 ac 0
-vi1 xsh.g1 xsh.a1 dc 0 ac 0
-ii1 0 xsh.a1 dc 0 ac 0
-vi2 xsh.g2 xsh.a2 dc 0 ac 0
-ii2 0 xsh.a2 dc 0 ac 0
+vi1 xsh.g1 xsh.y dc 0 ac 0
+ii1 0 xsh.y dc 0 ac 0
+vi2 xsh.g2 xsh.z dc 0 ac 0
+ii2 0 xsh.z dc 0 ac 0
 vi3 xsh.go xsh.fo dc 0 ac 0
 ii3 0 xsh.fo dc 0 ac 0
 
@@ -51,12 +51,12 @@ while k < 4
   if k = 1
     set vs = vi1
     set is = ii1
-    set xn = xsh.a1
+    set xn = xsh.y
   end
   if k = 2
     set vs = vi2
     set is = ii2
-    set xn = xsh.a2
+    set xn = xsh.z
   end
   if k = 3
     set vs = vi3

@@ -11,6 +11,7 @@ from .figures import (
     pulse_peak,
     rising_edges,
     spread,
+    undershoot_pct,
 )
 
 __all__ = [
@@ -25,4 +26,5 @@ __all__ = [
     "pulse_peak",
     "rising_edges",
     "spread",
+    "undershoot_pct",
 ]

@@ -4,7 +4,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import ELECTRON_FC, baseline, charge_fc, edge_time, enc_electrons, line_fit, pulse_peak, rising_edges, spread
+from .figures import (
+    ELECTRON_FC,
+    baseline,
+    charge_fc,
+    edge_time,
+    enc_electrons,
+    line_fit,
+    pulse_peak,
+    rising_edges,
+    spread,
+    undershoot_pct,
+)
 from .waves import MeasureError, read_wrdata, reached_end
 
 STOP = 2e-6
@@ -13,6 +24,12 @@ PULSE_CHARGES = [0, 10, 25, 50, 75, 100]
 CHANNEL_CHARGES = {0: 0, 1.5: 0, 10: 1, 100: 1}
 WALK_CHARGES = [10, 20, 40, 70, 100]
 REST_COLUMNS = ["v(xdut.avg)", "v(thr)", "v(xdut.arm)", "v(xdut.fire)"]
+UNDERSHOOT_CHARGES = [10, 100]
+LEAKAGE_CHARGE = 10
+OVERLOAD_STOP = 7.1e-6
+STARTUP_STOP = 102e-6
+STARTUP_QUIET = (50e-6, 100e-6)
+POLARITY_CHARGE_FC = 100
 
 # printed where a run could not give a figure: each fails its row
 FAILED = {
@@ -22,6 +39,9 @@ FAILED = {
     "peaking_ns": 999,
     "walk_ns": 999,
     "enc_e": 99999,
+    "undershoot_pct": 999,
+    "arm_lead_ns": -999,
+    "leakage_gain_change_pct": 999,
 }
 
 
@@ -34,22 +54,22 @@ def label(charge):
     return tag(charge).replace(".", "p")
 
 
-class ChargeRun:
-    """One charge of a bench: injected charge, shaper pulse and out's edges.
+class Run:
+    """One transient of a bench: injected charge, shaper pulse and out's edges.
 
     A run that stopped short of its end time keeps complete = False and no
     edges, so every figure that needs it fails instead of reading a part.
     """
 
-    def __init__(self, folder, bench, charge, vdd):
-        path = Path(folder) / f"{bench}_{tag(charge)}.dat"
-        data = read_wrdata(path, COLUMNS)
+    def __init__(self, path, vdd, stop=STOP, columns=COLUMNS):
+        data = read_wrdata(path, columns)
         t = data["scale"]
-        self.charge = charge
+        self.data = data
         self.vdd = vdd
         self.t = t
         self.shaper = data["v(shaper_out)"]
-        self.complete = reached_end(t, STOP)
+        self.out = data["v(out)"]
+        self.complete = reached_end(t, stop)
         self.t0 = float("nan")
         self.measured_fc = float("nan")
         self.edges = np.array([])
@@ -58,11 +78,19 @@ class ChargeRun:
             return
         self.t0 = edge_time(t, data["v(edge)"])
         self.measured_fc = charge_fc(t, data["i(vinj)"])
-        self.edges = rising_edges(t, data["v(out)"], 0.3 * vdd, 0.7 * vdd) - self.t0
-        self.out_at_edge = float(np.interp(self.t0, t, data["v(out)"]))
+        self.edges = rising_edges(t, self.out, 0.3 * vdd, 0.7 * vdd) - self.t0
+        self.out_at_edge = float(np.interp(self.t0, t, self.out))
 
     def pulses_ok(self, expected):
         return self.complete and len(self.edges) == expected and self.out_at_edge < 0.3 * self.vdd
+
+
+class ChargeRun(Run):
+    """The run of one charge, from its file BENCH_qCHARGE.dat."""
+
+    def __init__(self, folder, bench, charge, vdd, columns=COLUMNS):
+        self.charge = charge
+        super().__init__(Path(folder) / f"{bench}_{tag(charge)}.dat", vdd, columns=columns)
 
 
 def expected_pulses(charge):
@@ -97,6 +125,9 @@ def pulse(folder, vdd):
         lines.append(("peaking_ns", peaks[run.charge][1] * 1e9))
     for run in runs:
         lines.append((f"charge_{label(run.charge)}_fc", run.measured_fc))
+    for run in runs:
+        if run.charge in UNDERSHOOT_CHARGES:
+            lines.append(("undershoot_pct", undershoot_pct(run.t, run.shaper, run.t0)))
     return lines
 
 
@@ -108,10 +139,11 @@ def channel(folder, vdd):
 
 
 def walk(folder, vdd):
-    runs = [ChargeRun(folder, "walk", charge, vdd) for charge in WALK_CHARGES]
+    columns = COLUMNS + ["v(xdut.arm)"]
+    runs = [ChargeRun(folder, "walk", charge, vdd, columns=columns) for charge in WALK_CHARGES]
     first = runs[0]
     if not all(run.complete for run in runs):
-        return [("walk_pulses_ok", 0), ("walk_ns", FAILED["walk_ns"])]
+        return [("walk_pulses_ok", 0), ("walk_ns", FAILED["walk_ns"]), ("arm_lead_ns", FAILED["arm_lead_ns"])]
     rest = read_wrdata(Path(folder) / f"walk_{tag(first.charge)}.dat", REST_COLUMNS)
     before = first.t0 - 1e-9
     rest = {name: float(np.interp(before, rest["scale"], rest[name])) for name in REST_COLUMNS}
@@ -129,11 +161,24 @@ def walk(folder, vdd):
     ok = quiet and all(run.pulses_ok(1) for run in runs)
     lines.append(("walk_pulses_ok", int(ok)))
     if not ok:
-        return lines + [("walk_ns", FAILED["walk_ns"])]
+        return lines + [("walk_ns", FAILED["walk_ns"]), ("arm_lead_ns", FAILED["arm_lead_ns"])]
     for run in runs:
         lines.append((f"delay_{label(run.charge)}_ns", run.edges[0] * 1e9))
     lines.append(("walk_ns", spread([run.edges[0] for run in runs]) * 1e9))
+    lines.append(("arm_lead_ns", arm_lead(first) * 1e9))
     return lines
+
+
+def arm_lead(run):
+    """Time from arm's rising edge to out's, for one run with exactly one out pulse.
+
+    arm must rise once before out does; anything else gives the failing value.
+    """
+    arm = rising_edges(run.t, run.data["v(xdut.arm)"], 0.3 * run.vdd, 0.7 * run.vdd) - run.t0
+    before = arm[(arm > 0) & (arm <= run.edges[0])]
+    if len(before) != 1:
+        return FAILED["arm_lead_ns"] * 1e-9
+    return float(run.edges[0] - before[0])
 
 
 def noise(folder, vdd):
@@ -149,7 +194,80 @@ def noise(folder, vdd):
     return [("gain_1fc_mv", amplitude * 1e3), ("peaking_1fc_ns", peaking * 1e9), ("enc_e", enc)]
 
 
-BENCHES = {"pulse": pulse, "channel": channel, "walk": walk, "noise": noise}
+def leakage(folder, vdd):
+    nominal = Run(Path(folder) / "leakage_nominal.dat", vdd)
+    leaky = Run(Path(folder) / f"leakage_{tag(LEAKAGE_CHARGE)}.dat", vdd)
+    ok = nominal.pulses_ok(1) and leaky.pulses_ok(1)
+    lines = [("leakage_pulses", len(leaky.edges) if leaky.complete else -1), ("leakage_ok", int(ok))]
+    if not (nominal.complete and leaky.complete):
+        return lines + [("leakage_gain_change_pct", FAILED["leakage_gain_change_pct"])]
+    reference, _, base = pulse_peak(nominal.t, nominal.shaper, nominal.t0)
+    amplitude, _, leaky_base = pulse_peak(leaky.t, leaky.shaper, leaky.t0)
+    if reference <= 0:
+        raise MeasureError("nominal run of the leakage bench gave no positive pulse")
+    lines.append(("leakage_baseline_shift_mv", (leaky_base - base) * 1e3))
+    lines.append(("leakage_gain_change_pct", 100 * (amplitude / reference - 1)))
+    return lines
+
+
+def overload(folder, vdd):
+    """A 10 fC hit at edge2, after a large hit at edge: exactly one clean pulse after edge2."""
+    columns = COLUMNS + ["v(edge2)"]
+    run = Run(Path(folder) / "overload.dat", vdd, stop=OVERLOAD_STOP, columns=columns)
+    if not run.complete:
+        return [("overload_pulses", -1), ("overload_ok", 0)]
+    t2 = edge_time(run.t, run.data["v(edge2)"])
+    if t2 <= run.t0:
+        raise MeasureError("second hit of the overload bench comes before the first")
+    edges = run.edges + run.t0
+    late = edges[edges > t2]
+    low_before = float(np.interp(t2, run.t, run.out)) < 0.3 * vdd
+    ok = len(late) == 1 and low_before
+    lines = [("overload_first_pulses", int(np.count_nonzero(edges <= t2))), ("overload_pulses", len(late))]
+    if ok:
+        lines.append(("overload_delay_ns", (late[0] - t2) * 1e9))
+    return lines + [("overload_ok", int(ok))]
+
+
+def polarity(folder, vdd):
+    run = Run(Path(folder) / "polarity.dat", vdd)
+    if not run.complete:
+        return [("polarity_pulses", -1), ("polarity_ok", 0)]
+    # the benches count the electrons' charge as positive, so this hit must measure negative
+    if not run.measured_fc < -0.5 * POLARITY_CHARGE_FC:
+        raise MeasureError(f"polarity bench injected {-run.measured_fc:.3g} fC, expected a positive charge")
+    quiet_end = float(run.out[-1]) < 0.3 * vdd
+    ok = len(run.edges) == 0 and run.out_at_edge < 0.3 * vdd and quiet_end
+    return [("polarity_charge_fc", -run.measured_fc), ("polarity_pulses", len(run.edges)), ("polarity_ok", int(ok))]
+
+
+def startup(folder, vdd):
+    """Supply ramp from zero: out quiet over the quiet window, then exactly one pulse for the hit."""
+    run = Run(Path(folder) / "startup.dat", vdd, stop=STARTUP_STOP)
+    if not run.complete:
+        return [("startup_quiet_edges", -1), ("startup_pulses", -1), ("startup_ok", 0)]
+    start, stop = STARTUP_QUIET
+    if run.t0 < stop:
+        raise MeasureError("start-up hit comes before the end of the quiet window")
+    edges = rising_edges(run.t, run.out, 0.3 * vdd, 0.7 * vdd)
+    window = (run.t >= start) & (run.t <= stop)
+    quiet_edges = int(np.count_nonzero((edges >= start) & (edges <= stop)))
+    high = float(np.max(run.out[window])) if np.any(window) else float("inf")
+    hit = int(np.count_nonzero(edges > run.t0))
+    ok = quiet_edges == 0 and high < 0.3 * vdd and hit == 1
+    return [("startup_quiet_edges", quiet_edges), ("startup_quiet_max_v", high), ("startup_pulses", hit), ("startup_ok", int(ok))]
+
+
+BENCHES = {
+    "pulse": pulse,
+    "channel": channel,
+    "walk": walk,
+    "noise": noise,
+    "leakage": leakage,
+    "overload": overload,
+    "polarity": polarity,
+    "startup": startup,
+}
 
 
 def format_lines(lines):

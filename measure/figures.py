@@ -73,6 +73,16 @@ def pulse_peak(t, v, t0, settle=50e-9):
     return v_peak - base, t_peak - t0, base
 
 
+def undershoot_pct(t, v, t0, settle=50e-9):
+    """Depth of v below its baseline after the peak, in percent of the peak; 0 when it stays above."""
+    amplitude, peaking, base = pulse_peak(t, v, t0, settle)
+    if amplitude <= 0:
+        raise MeasureError("undershoot of a pulse with no positive peak")
+    after = t > t0 + peaking
+    lowest = float(np.min(v[after]))
+    return max(0.0, 100 * (base - lowest) / amplitude)
+
+
 def _parabola(t, v):
     a, b, c = np.polyfit(t - t[1], v, 2)
     if a >= 0:

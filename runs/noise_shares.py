@@ -18,7 +18,7 @@ def main():
     devices = {}
     flicker = 0.0
     for line in path.read_text().splitlines():
-        match = re.match(r"onoise_total(?:\.(\S+))? = (\S+)", line.strip())
+        match = re.match(r"onoise_total(?:[._](\S+))? = (\S+)", line.strip())
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
@@ -26,7 +26,7 @@ def main():
             total = value
         elif name.split(".")[-1] == "1overf":
             flicker += value**2
-        elif name.split(".")[-1] not in PARTS:
+        elif name.split(".")[-1] not in PARTS and not name.endswith("_thermal"):
             devices[name] = value**2
     if not total or not devices:
         print("noise_shares: no noise totals in the file", file=sys.stderr)

@@ -2,41 +2,55 @@
 
 * bias mirror
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail_l tail_l ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtail_c tail_c ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xtail_h hyst_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xtail_o armed ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
-* signal pair, lvt for headroom at the 0.5 V baseline
-xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.4 as=29 ad=29 ps=200.58 pd=200.58 $ 240 um2, pair sigma 1 mV
-xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.4 as=29 ad=29 ps=200.58 pd=200.58
+* signal pair
+xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 as=29 ad=29 ps=200.58 pd=200.58
+xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 as=29 ad=29 ps=200.58 pd=200.58
 
 * threshold pair
-* standard pfets sit about 1 V above thr and vss, so their drains stay saturated over the load resistors
-xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=70 l=2.5 as=20.3 ad=20.3 ps=140.58 pd=140.58 $ gm near the signal pair's
-xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=70 l=2.5 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=60 l=2.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=60 l=2.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
-xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=77
-xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=77
+* loads, kept low so that the threshold pair stays saturated at low supply
+xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=135
+xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=135
 
-* hysteretic stage
-xdec_p lat_x sum_p tail_l tail_l sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdec_n lat_y sum_n tail_l tail_l sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdiode_x lat_x lat_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiode_y lat_y lat_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcross_x lat_x lat_y vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 as=0.31 ad=0.31 ps=2.72 pd=2.72
-xcross_y lat_y lat_x vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 as=0.31 ad=0.31 ps=2.72 pd=2.72
+* hysteresis, extra current into sum_n while armed
+xhyst_sw sum_n armed_b hyst_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* differential to single ended
-xmir_x fold lat_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmir_y decide lat_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfold_d fold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xfold_o decide fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* second stage
+xcmp_p cmp_x sum_p tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmp_n cmp_y sum_n tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* output buffer
-xbuf1_n decide_b decide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbuf1_p decide_b decide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xbuf2_n arm decide_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbuf2_p arm decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* output stage at the mirror's current density, so it trips where the pair balances
+xcs armed cmp_y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xinv_n armed_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinv_p armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* stuck timer
+* armed for longer than about 3 us means the average is far off (after power-up, or a baseline step), so arm
+* is held low and the discriminator's average tracks again until the comparator drops
+xstk_src stk_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xstk_sw stk armed_b stk_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstk_rst stk armed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstk_c stk vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xstk1_n stk_b stk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstk1_p stk_b stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstk2_n stuck stk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstk2_p stuck stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* arm = armed and not stuck
+xnor_p1 nor_mid armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnor_p2 arm stuck nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnor_n1 arm armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnor_n2 arm stuck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * out = arm and fire
 xnand_n1 out_b arm stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -51,4 +65,6 @@ cw_thr thr vss 10f
 cw_arm arm vss 10f
 cw_out out vss 10f
 cw_fire fire vss 10f
+cw_sum_p sum_p vss 10f
+cw_sum_n sum_n vss 10f
 .ends arming

@@ -9,13 +9,27 @@ xnsh ib_sh iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 
 xncfd ib_cfd iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnarm ib_arm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* replica of the input transistor at its current density (0.3 uA/um, 10 um fingers)
-xnrep vrep iref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 as=0.70 ad=0.70 ps=5.38 pd=5.38
-xprep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
+* pmos reference, 2.9 uA
+xnp pref iref vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=2 as=0.34 ad=0.34 ps=2.74 pd=2.74
+xpp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* cascode gate, built as the csa's, so that the replica's drain sits at the fold level
+xpcb ncb pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xncd ncb ncb ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrnc ncr vss vss sky130_fd_pr__res_high_po_0p35 l=250
+
+* replica of the input transistor at its current density (0.2825 uA/um, 10 um fingers) in
+* a small folded cascode whose output drives its own gate. its drain then sits at the fold
+* level as m1's does, so drain-induced barrier lowering no longer offsets vcr from the input.
+xprep rd vrep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
+xnrs rd iref vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.96 ad=0.96 ps=7.18 pd=7.18
+xnrc vrep ncb rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xprl vrep pref vdd vdd sky130_fd_pr__pfet_01v8 w=3.45 l=1 as=1 ad=1 ps=7.48 pd=7.48
+xccr vrep vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * the replica's channel noise would reach the cr stage as series noise, so it is
 * filtered well below the shaper band (about 200 kHz)
-xrf vrep vcr vss sky130_fd_pr__res_high_po w=0.35 l=220 
+xrf vrep vcr vss sky130_fd_pr__res_high_po w=0.35 l=220
 xcf vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * estimated wire loads, each line runs across the channel

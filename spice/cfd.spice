@@ -2,17 +2,21 @@
 
 * bias mirror
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xturn_p turn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xturn_n turn turn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xturn_p turn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xturn_n turn turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xturn_c turn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xref_p vref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xref_p vref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * gate bias of the input pair, near 1 V at every corner
-xref_n vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref_n vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_c vref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * baseline average, 1.3 Mohm and 3.9 pF
-xavg_r1 shaper_out avg1 vss sky130_fd_pr__res_high_po w=0.35 l=360
+* the switch opens while arm is high, so a pulse above the threshold (a 1 pC overload too) never reaches the average
+xavg_inv_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xavg_inv_p arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xavg_sw shaper_out arm_b avg_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xavg_r1 avg_in avg1 vss sky130_fd_pr__res_high_po w=0.35 l=360
 xavg_r2 avg1 avg2 vss sky130_fd_pr__res_high_po w=0.35 l=360
 xavg_r3 avg2 avg3 vss sky130_fd_pr__res_high_po w=0.35 l=360
 xavg_r4 avg3 avg vss sky130_fd_pr__res_high_po w=0.35 l=360
@@ -32,37 +36,38 @@ xdly_c3 dly3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * input coupling
 * both comparator inputs are ac coupled and rest at vref through equal time constants, so the nfet pair
 * keeps its tail headroom at every baseline and the divider ratio sets f with no dc path to avg
+* the gates settle in about 0.3 us, short enough that a 1 pC pulse leaves no differential step 4 us later
 xcpl_d dly3 gate_d sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xbias_d gate_d vref vss sky130_fd_pr__res_high_po w=0.35 l=360
+xbias_d gate_d vref vss sky130_fd_pr__res_high_po w=0.35 l=120
 xcpl_a shaper_out gate_a sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xatt_a gate_a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xbias_a gate_a vref vss sky130_fd_pr__res_high_po w=0.35 l=360
+xbias_a gate_a vref vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * preamp first stage
 xin_d out1_d gate_d tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 120 um2, pair sigma 0.43 mV
 xin_a out1_a gate_a tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xtail1 tail1 turn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload1_d vdd out1_d vss sky130_fd_pr__res_high_po w=1 l=92 $ 1 um wide for 0.2 % matching
-xload1_a vdd out1_a vss sky130_fd_pr__res_high_po w=1 l=92
+xtail1 tail1 turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload1_d vdd out1_d vss sky130_fd_pr__res_high_po w=1 l=220
+xload1_a vdd out1_a vss sky130_fd_pr__res_high_po w=1 l=220
 
 * preamp second stage
-xamp_d out2_d out1_d tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xamp_a out2_a out1_a tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail2 tail2 turn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload2_d vdd out2_d vss sky130_fd_pr__res_high_po w=1 l=123
-xload2_a vdd out2_a vss sky130_fd_pr__res_high_po w=1 l=123
+xamp_d out2_d out1_d tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xamp_a out2_a out1_a tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtail2 tail2 turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload2_d vdd out2_d vss sky130_fd_pr__res_high_po w=0.35 l=60
+xload2_a vdd out2_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * preamp third stage
 xgain_d out3_d out2_d tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xgain_a out3_a out2_a tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtail4 tail4 turn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload3_d vdd out3_d vss sky130_fd_pr__res_high_po w=1 l=123
-xload3_a vdd out3_a vss sky130_fd_pr__res_high_po w=1 l=123
+xtail4 tail4 turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload3_d vdd out3_d vss sky130_fd_pr__res_high_po w=0.35 l=60
+xload3_a vdd out3_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * hysteretic stage
 xdec_d latch_d out3_d tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xdec_a latch_a out3_a tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtail3 tail3 turn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtail3 tail3 turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiode_d latch_d latch_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdiode_a latch_a latch_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcross_d latch_d latch_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58

@@ -1,7 +1,8 @@
 .subckt channel in thr iref shaper_out out vdd vss
 
 xbias iref vcr ib_csa ib_sh ib_cfd ib_arm vdd vss bias
-xcsa in in csa_out csa_ls vgf ib_csa vdd vss csa
+xcore in in fold csa_out csa_ls vgf vdd vss csa_core
+xcsa fold csa_out csa_ls vgf vcr ib_csa vdd vss csa
 xshaper csa_out csa_ls vgf vcr shaper_out ib_sh vdd vss shaper
 xcfd shaper_out avg arm fire ib_cfd vdd vss cfd
 xarming shaper_out avg thr fire arm out ib_arm vdd vss arming

@@ -14,6 +14,11 @@ def shaper_pulse(t, t0, amplitude, peaking, baseline):
     return baseline + amplitude * x**3 * np.exp(3 * (1 - x))
 
 
+def undershoot_lobe(t, t0, depth, centre=400e-9, width=100e-9):
+    """A smooth negative lobe of the given depth, well after a 50 ns peak."""
+    return depth * np.exp(-0.5 * ((t - t0 - centre) / width) ** 2)
+
+
 def logic_pulses(t, starts, width, vdd, rise=0.5e-9):
     v = np.zeros_like(t)
     for start in starts:
@@ -45,6 +50,7 @@ def charge_run(case, charge):
     marker = np.clip((t - EDGE) / 1e-9, 0, 1)
     current = sign * charge * 1e-15 * np.exp(-0.5 * ((t - t0) / 1e-9) ** 2) / (np.sqrt(2 * np.pi) * 1e-9)
     shaper = shaper_pulse(t, t0, gain * charge * compression, peaking, baseline)
+    shaper -= undershoot_lobe(t, t0, gain * charge * compression * case.get("undershoot_pct", 0) / 100)
     delays = case.get("out_delays_ns", {}).get(f"{charge:g}", [])
     out = logic_pulses(t, [t0 + delay * 1e-9 for delay in delays], 20e-9, vdd)
     if case.get("out_high_from_start"):
@@ -55,14 +61,42 @@ def charge_run(case, charge):
         columns["v(xdut.avg)"] = np.full_like(t, baseline)
         columns["v(thr)"] = np.full_like(t, 0.015)
         columns["v(xdut.arm)"] = np.full_like(t, vdd if case.get("arm_high_at_rest") else 0.0)
+        arm = case.get("arm_delays_ns", {}).get(f"{charge:g}", [])
+        if arm:
+            columns["v(xdut.arm)"] = logic_pulses(t, [t0 + delay * 1e-9 for delay in arm], 40e-9, vdd)
         columns["v(xdut.fire)"] = np.zeros_like(t)
+    return columns
+
+
+def transient(run, vdd):
+    """Columns of a run described by its hits and absolute edge times, for the detector benches.
+
+    Each hit is [time_ns, charge_fc]: charge positive for electrons, as the benches count it.
+    """
+    step = run.get("step_ns", 0.5) * 1e-9
+    t = np.arange(0, run["stop_ns"] * 1e-9 + step / 2, step)
+    gain = run.get("gain_mv_fc", 5.0) * 1e-3
+    baseline = run.get("baseline_v", 0.5)
+    columns = {"time": t, "i(vinj)": np.zeros_like(t), "v(shaper_out)": np.full_like(t, baseline)}
+    for index, (start_ns, charge) in enumerate(run["hits"]):
+        start = start_ns * 1e-9
+        columns["v(edge)" if index == 0 else "v(edge2)"] = np.clip((t - start) / 1e-9, 0, 1)
+        centre = start + 0.5e-9
+        columns["i(vinj)"] += charge * 1e-15 * np.exp(-0.5 * ((t - centre) / 1e-9) ** 2) / (np.sqrt(2 * np.pi) * 1e-9)
+        columns["v(shaper_out)"] += shaper_pulse(t, centre, gain * charge, 50e-9, 0)
+        columns["v(shaper_out)"] -= undershoot_lobe(t, centre, gain * charge * run.get("undershoot_pct", 0) / 100)
+    columns["v(out)"] = logic_pulses(t, [time * 1e-9 for time in run.get("out_ns", [])], run.get("out_width_ns", 20) * 1e-9, vdd)
+    for start_ns, stop_ns in run.get("out_high_ns", []):
+        columns["v(out)"] = np.maximum(columns["v(out)"], logic_pulses(t, [start_ns * 1e-9], (stop_ns - start_ns) * 1e-9, vdd))
     return columns
 
 
 def make(case_path, folder):
     """Writes every file of a case into folder; returns the case."""
     case = json.loads(Path(case_path).read_text())
-    for charge in case["charges"]:
+    for run in case.get("runs", []):
+        write(Path(folder) / run["file"], transient(run, case["vdd"]))
+    for charge in case.get("charges", []):
         columns = charge_run(case, charge)
         write(Path(folder) / f"{case['bench']}_q{charge:g}.dat", columns)
     if "noise_density" in case:

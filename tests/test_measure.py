@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import synth
-from measure import MeasureError, crossings, enc_electrons, line_fit, pulse_peak, read_wrdata, rising_edges, spread
+from measure import MeasureError, crossings, enc_electrons, line_fit, pulse_peak, read_wrdata, rising_edges, spread, undershoot_pct
 from measure import benches
 
 CASES = Path(__file__).parent / "cases"
@@ -163,3 +163,79 @@ def test_cli_needs_its_environment(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert benches.main(["channel"]) == 1
+
+
+# undershoot and arm lead
+
+def test_undershoot_known_depth():
+    t = np.arange(0, 2e-6, 0.5e-9)
+    v = synth.shaper_pulse(t, 100e-9, 0.25, 50e-9, 0.5) - synth.undershoot_lobe(t, 100e-9, 0.25 * 0.08)
+    assert undershoot_pct(t, v, 100e-9) == pytest.approx(8.0, abs=0.1)
+    clean = synth.shaper_pulse(t, 100e-9, 0.25, 50e-9, 0.5)
+    assert undershoot_pct(t, clean, 100e-9) == 0.0
+
+
+def test_undershoot_of_a_negative_pulse_fails():
+    t = np.arange(0, 2e-6, 0.5e-9)
+    v = synth.shaper_pulse(t, 100e-9, -0.25, 50e-9, 0.5)
+    with pytest.raises(MeasureError):
+        undershoot_pct(t, v, 100e-9)
+
+
+def test_pulse_prints_undershoot_per_charge(tmp_path):
+    _, figures = run_case("pulse_undershoot", tmp_path)
+    assert figures["undershoot_pct"] == pytest.approx([8.0, 8.0], abs=0.1)
+    _, figures = run_case("pulse_linear", tmp_path)
+    assert figures["undershoot_pct"] == [0.0, 0.0]
+
+
+@pytest.mark.parametrize("name", ["walk_arm_lead", "walk_arm_after_out"])
+def test_walk_arm_lead(name, tmp_path):
+    case, figures = run_case(name, tmp_path)
+    assert figures["arm_lead_ns"][0] == pytest.approx(case["expect"]["arm_lead_ns"], abs=0.05)
+    assert figures["walk_ns"][0] == pytest.approx(case["expect"]["walk_ns"], abs=0.05)
+
+
+# detector benches
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "leakage_good",
+        "leakage_gain_up",
+        "leakage_no_pulse",
+        "overload_good",
+        "overload_missed",
+        "overload_stuck_high",
+        "polarity_quiet",
+        "polarity_fires_on_rebound",
+        "startup_good",
+        "startup_late_toggle",
+        "startup_high_into_window",
+        "startup_no_hit_pulse",
+    ],
+)
+def test_detector_cases(name, tmp_path):
+    case, figures = run_case(name, tmp_path)
+    for key, value in case["expect"].items():
+        assert figures[key] == pytest.approx([value], abs=0.1), key
+
+
+def test_polarity_of_a_negative_charge_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        run_case("polarity_wrong_sign", tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["leakage", "overload", "polarity", "startup"])
+def test_detector_bench_without_files_fails(bench, tmp_path):
+    with pytest.raises(MeasureError):
+        benches.BENCHES[bench](tmp_path, 1.8)
+
+
+def test_startup_cut_short_fails(tmp_path):
+    synth.make(CASES / "startup_good.json", tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]))
+    figures = dict(benches.startup(tmp_path, 1.8))
+    assert figures["startup_ok"] == 0

@@ -7,7 +7,7 @@ CORNER ?= tt_1v80_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv unit gds signoff test sim pending records crossings clean
+.PHONY: all venv unit gds plots signoff test sim pending records crossings clean
 
 all: test
 
@@ -27,6 +27,13 @@ gds: build/gds/csa_core.gds
 build/gds/csa_core.gds: layout/csa_core.py
 	@mkdir -p build/gds
 	$(PYTHON_KLAYOUT) layout/csa_core.py $@
+
+# committed picture of the drawn core, made from the same script
+plots: doc/csa_core_layout.png
+
+doc/csa_core_layout.png: layout/csa_core.py
+	@mkdir -p build/plots
+	$(PYTHON_KLAYOUT) layout/csa_core.py build/plots/csa_core.gds --png $@
 
 # every configuration, whole; signoff exits 1 on a failure that is not pending
 signoff: venv gds

@@ -1,6 +1,6 @@
 * the channel with its bench: strip, injection, reference, threshold and loads
 .include ../spice/channel.spice
-.param amp=0 tedge=100n amp2=0 tedge2=5.1u ileak=0 ramp=0
+.param amp=0 tedge=100n amp2=0 tedge2=1 ileak=0 ramp=0
 
 xdut in thr iref shaper_out out vdd vss channel
 vss vss 0 0

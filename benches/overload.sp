@@ -19,6 +19,7 @@ let a = 1000e-15/$cinj_f
 let a2 = 10e-15/$cinj_f
 alterparam amp = $&a
 alterparam amp2 = $&a2
+alterparam tedge2 = 5.1u
 reset
 tran 0.5n 7.1u 0 0.5n
 wrdata overload.dat v(edge) v(edge2) i(vinj) v(shaper_out) v(out)

@@ -1,23 +1,17 @@
 c-v of the shaper's pole capacitors over their nodes' range
-* p1 and p2 rest at 0.75 vdd and fall by up to 0.21 V at 100 fC; the tee node m rests near
-* 0.685 vdd and falls by up to 0.06 V. each sweep runs 0.25 V and 0.1 V below its rest level.
+* p1 and p2 rest at 0.75 vdd and fall by up to 0.21 V at 100 fC; the sweep runs 0.25 V below
 vdd vdd 0 {vdd}
 xrd1 vdd hi 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrd2 hi 0 0 sky130_fd_pr__res_high_po w=0.35 l=300
 vp p 0 dc 1 ac 1
 xcp vss_p p vss_p vss_p sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 vsp vss_p 0 0
-vm m 0 dc 1 ac 0
-xcm vss_m m vss_m vss_m sky130_fd_pr__nfet_01v8_lvt w=34 l=4 nf=2 as=4.93 ad=4.93 ps=38.58 pd=38.58
-vsm vss_m 0 0
 
 .control
 set num_threads=1
 op
 let rest = v(hi)
-let rest_m = 0.685*v(vdd)
 set rest_v = $&rest
-set rest_m_v = $&rest_m
 set opplot = $curplot
 let worst = 0
 
@@ -41,35 +35,9 @@ foreach step 0 0.05 0.1 0.15 0.2 0.25
 end
 let spread_p = 100*(cmax - cmin)/cmax
 let c_pf = cmax*1e12
-
-* tee capacitor
-alter vp acmag = 0
-alter vm acmag = 1
-let cmin = 1
-let cmax = 0
-foreach step 0 0.025 0.05 0.075 0.1
-  let level = $rest_m_v - $step
-  alter vm dc = $&level
-  ac lin 1 1meg 1meg
-  let c = abs(imag(i(vm)))/(2*pi*1e6)
-  set c_f = $&c
-  setplot $opplot
-  let c = $c_f
-  if c < cmin
-    let cmin = c
-  end
-  if c > cmax
-    let cmax = c
-  end
-end
-let spread_m = 100*(cmax - cmin)/cmax
 let worst = spread_p
-if spread_m > worst
-  let worst = spread_m
-end
 echo "pole_rest_v = $rest_v"
 echo "pole_cap_pf = $&c_pf"
-echo "tee_cap_spread_pct_m = $&spread_m"
 echo "pole_cap_spread_pct = $&worst"
 .endc
 .end

@@ -26,8 +26,10 @@ vi1 xsh.g1 xsh.y dc 0 ac 0
 ii1 0 xsh.y dc 0 ac 0
 vi2 xsh.g2 xsh.z dc 0 ac 0
 ii2 0 xsh.z dc 0 ac 0
-vi3 xsh.go xsh.fo dc 0 ac 0
-ii3 0 xsh.fo dc 0 ac 0
+vi3 xsh.g3 xsh.p3 dc 0 ac 0
+ii3 0 xsh.p3 dc 0 ac 0
+vi4 xsh.go xsh.fo dc 0 ac 0
+ii4 0 xsh.fo dc 0 ac 0
 
 * a stopper of the same size, to take its current out of the voltage injection
 vstop stop 0 dc 1
@@ -42,7 +44,7 @@ let worst = 999
 let failed = 0
 
 let k = 0
-while k < 4
+while k < 5
   if k = 0
     set vs = vi0
     set is = ii0
@@ -61,6 +63,11 @@ while k < 4
   if k = 3
     set vs = vi3
     set is = ii3
+    set xn = xsh.p3
+  end
+  if k = 4
+    set vs = vi4
+    set is = ii4
     set xn = xsh.fo
   end
 

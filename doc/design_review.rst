@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added the three cases at the end. Each held for the plan and was checked by simulation during the first cut.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added findings 10 to 12, which held for the plan and were checked by simulation during the first cut. A review of the first cut as built, with its inner nodes probed and the channel driven as a detector drives it, and a further reading of the revision that followed, added findings 13 to 24. The revision answers them, and each is covered by a row of the signoff run or by a recorded run.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,63 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - serious
      - N = 2 with matched Mpz copies, and most of the gain moved into the CR stage (C1 = 0.25 pF). The row is still missed at 1920 to 2186 e. The largest shares after M1 are the NMOS mirrors of the shaper's amplifiers and the bias reference.
      - enc row at four corners (pending); noise_shares run in the design notes
+   * - 13
+     - The pulse was shaped by the amplifiers. At 100 fC and tt csa_out reached 0.10 of its 0.16 V in 3 ns and crept to its rest over 50 ns, the output stage's summing node moved by 60 mV, and shaper_out undershot by 54 % of its peak (16 % at 10 fC). A positive 100 fC hit fired out on the rebound.
+     - serious
+     - A CSA with one dominant pole and no tail, shaper time constants near 15 ns set by poly resistors and capacitors, every amplifier fast against its pole with 60 deg or more, and an output stage that does not slew into its load.
+     - own rows undershoot and polarity at every corner; shaper_stability
+   * - 14
+     - The reset current was fixed by Mf's saturation (13 to 35 nA), because Mf's gate replica followed csa_ls. A steady 35 nA input current, a 1 pC hit or a power-up left csa_out on its rail for 10 us to 0.5 ms.
+     - serious
+     - Mf's gate replica is referred to a copy of vcr, the M1 replica level, so Mf's and Mpz's conductance grows with stored charge. A native follower drives csa_ls, so the feedback devices no longer load csa_out.
+     - own rows leakage, leakage_gain, overload and startup at every corner
+   * - 15
+     - The peaking spread followed M1's temperature drift through a CSA time constant near 10 ns, 55.6 to 67.0 ns between ss_1v62_m20C and ss_1v62_85C.
+     - serious
+     - A CSA fast against the shaping, and a peaking budget table with the typical peaking centred between the extremes.
+     - peaking row at every corner; the budget table in the shaper notes
+   * - 16
+     - ENC could not close with time constants of 5.5 ns. The floor for M1 at 0.6 mA behind an ideal 50 ns CR-RC^3 is about 680 e at tt and 800 e at ss_1v62_85C.
+     - serious
+     - Time constants near 15 ns once the CSA is fast, and the gain placed ahead of the noisy nodes.
+     - enc row at every corner, on the extracted core; noise_shares run of make records
+   * - 17
+     - After power-up the slow average started at 0 V and took about 25 us to reach the baseline, and out toggled and stayed high for 20 us.
+     - moderate
+     - A stuck timer in the arming comparator holds arm low once it has been armed longer than any pulse, so the average tracks the baseline after power-up or a baseline step.
+     - own row startup at every corner
+   * - 18
+     - The arming threshold pair could lose its Vsd at ff, 1.62 V, 85 C with res high, with a load drop near 0.65 V.
+     - moderate
+     - Loads that drop about 0.35 V.
+     - arming_trip run of the records, which prints Vds minus Vdsat of the pair (0.42 V or more at that crossing)
+   * - 19
+     - The CSA's PMOS load kept 9.5 mV over Vdsat at ff, 1.62 V, 85 C and 28 mV at ss, 1.62 V, -20 C.
+     - moderate
+     - A lower load cascode bias and a narrower, longer load.
+     - headroom run of make records
+   * - 20
+     - A CSA reaching 95 % of its peak within 20 ns cannot be built at ss_1v62_85C with the real gm of M1.
+     - serious
+     - The aim became one dominant pole of 10 ns or less at ss_1v62_85C, carried in the peaking budget.
+     - peaking row; the rise of csa_out recorded in the CSA notes
+   * - 21
+     - The shaper's accuracy and bandwidth need about 0.54 mA, which took the channel past 2.5 mW.
+     - serious
+     - The CSA's bias branches, the discriminator and the arming comparator give current back.
+     - power row at tt
+   * - 22
+     - The ENC budget left out R1, the pole resistors and the bias network, about 1300 e with them.
+     - serious
+     - A budget with those rows, C1 and the pole capacitors sized from it.
+     - enc row; noise_shares run
+   * - 23
+     - The overload case sat on its threshold: 5 us after 1 pC the average was still 27 mV high, so a 10 fC pulse armed only near its top.
+     - serious
+     - The average's input is opened while arm is high, so the part of a pulse above the threshold never reaches it.
+     - own row overload at every corner
+   * - 24
+     - With a reset that grows with stored charge, Mf to Mpz mismatch of 8 um by 1 um devices gives 0.38 % INL at one sigma and 0.85 % at two.
+     - moderate
+     - Mf and Mpz of 100 um2 each (W 20 um, L 5 um).
+     - own row inl_mismatch over 16 samples at tt

@@ -1,16 +1,17 @@
 .subckt bias iref vcr ib_csa ib_sh ib_cfd ib_arm vdd vss
 
-* reference diode, L = 2 um so that the outputs track over their drain voltage
-xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* reference diode, L = 8 um so that the outputs track over their drain voltage and the
+* mirrors' flicker noise stays out of vcr and the tails
+xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * one 10 uA sink a block
-xncsa ib_csa iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnsh ib_sh iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xncfd ib_cfd iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnarm ib_arm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xncsa ib_csa iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnsh ib_sh iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xncfd ib_cfd iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnarm ib_arm iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * pmos reference, 2.9 uA
-xnp pref iref vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=2 as=0.34 ad=0.34 ps=2.74 pd=2.74
+xnp pref iref vss vss sky130_fd_pr__nfet_01v8 w=4.64 l=8 as=1.346 ad=1.346 ps=9.86 pd=9.86
 xpp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * cascode gate, built as the csa's, so that the replica's drain sits at the fold level
@@ -22,15 +23,23 @@ xrnc ncr vss vss sky130_fd_pr__res_high_po_0p35 l=250
 * a small folded cascode whose output drives its own gate. its drain then sits at the fold
 * level as m1's does, so drain-induced barrier lowering no longer offsets vcr from the input.
 xprep rd vrep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
-xnrs rd iref vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.96 ad=0.96 ps=7.18 pd=7.18
+xnrs rd iref vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=8 as=3.828 ad=3.828 ps=26.98 pd=26.98
 xnrc vrep ncb rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xprl vrep pref vdd vdd sky130_fd_pr__pfet_01v8 w=3.45 l=1 as=1 ad=1 ps=7.48 pd=7.48
 xccr vrep vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* the replica's channel noise would reach the cr stage as series noise, so it is
-* filtered well below the shaper band (about 200 kHz)
-xrf vrep vcr vss sky130_fd_pr__res_high_po w=0.35 l=220
-xcf vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* vcr is the cr stage's reference and sees its noise gain, so the replica is filtered far
+* below the shaper band (about 110 kHz). the capacitor is large and the resistor short,
+* because the resistor's noise in band falls with its value times the square of the capacitor.
+xrf vrep vcr vss sky130_fd_pr__res_high_po w=0.35 l=55
+xcf1 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf2 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf3 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf4 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf5 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf6 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf7 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcf8 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * estimated wire loads, each line runs across the channel
 cwcsa ib_csa vss 50f

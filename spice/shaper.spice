@@ -10,10 +10,10 @@ xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.5
 xrnf nb bn vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcnf vss bn vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=5 as=8.7 ad=5.8 ps=62.3 pd=41.2
 
-* pole and output levels, 0.75 and 0.652 of vdd
+* pole and output levels, 0.75 and 0.6690 of vdd
 xrd1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=260.8
+xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=32.4
+xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=267.6
 xchi vss vhi vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 xcvg vss vvg vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 
@@ -26,26 +26,28 @@ xmpz vg vgf csa_ls csa_ls sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5.
 
 * cr stage, one unit of c1 against the four of cpz
 xc1 vg cr_out sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=65
+xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=62.3
 
 * cr amplifier, lvt pair at vcr
 xpt0 t0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48
 xa0m n0d g0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 xa0p n0o vcr t0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
-xa0d n0d n0d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xa0o n0o n0d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* mirror of low gm against the pair, degenerated, to keep its noise down
+xa0d n0d n0d s0d vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xa0o n0o n0d s0o vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr0d s0d vss vss sky130_fd_pr__res_high_po w=0.35 l=4
+xr0o s0o vss vss sky130_fd_pr__res_high_po w=0.35 l=4
 xps0 cr_out bp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48
 xa0s cr_out n0o vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 as=1.74 ad=1.74 ps=13.74 pd=13.74
 xa0c n0o nc0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xa0z nc0 cr_out vss sky130_fd_pr__res_high_po w=0.35 l=2
+xa0z nc0 cr_out vss sky130_fd_pr__res_high_po w=0.35 l=3
 
 * coupling to the pole level through a triode bias chain
-xcc x0 cr_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrr1 vhi vgb x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrr2 x1 vgb x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrr3 x2 vgb x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrr4 x3 vgb x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrr5 x4 vgb x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* ccc is large and the chain short, so that x0 settles within about 20 us of the csa leaving
+* its rail while the chain's noise stays below the shaper band
+xcc x0 cr_out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrr1 vhi vgb x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrr2 x1 vgb x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * chain gate bias; the sink bottoms the replica, so vgb sits near vss
 xrrr vhi vgb vgb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrrs vgb bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -62,7 +64,7 @@ xb1c n1o nc1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb1z nc1 y vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * first pole
-xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=13.4
+xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.84
 xcp1 vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * second follower
@@ -76,29 +78,46 @@ xb2k z bn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 as=1.74 ad=1.74 ps=13.74
 xb2c n2o nc2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb2z nc2 z vss sky130_fd_pr__res_high_po w=0.35 l=2
 
-* second pole, and the third in the output stage's input tee
-xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=13.4
+* second pole
+xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.84
 xcp2 vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
-xrx p2 m vss sky130_fd_pr__res_high_po w=0.35 l=19.2
-xcp3 vss m vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=4 nf=2 as=4.93 ad=4.93 ps=38.58 pd=38.58
-xry m fo vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 
-* output stage, inverting, baseline set by vvg through the tee
-xto to bn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
-xaop n3o vvg to vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
-xaom n3d go to vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
-xaod n3d n3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
-xaoo n3o n3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
-xaos shaper_out n3o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18 as=26.1 ad=26.1 ps=203.22 pd=203.22
+* third follower, driving rin into the output stage's virtual ground
+* its pair runs at 1.5 times the others' current because its noise sees the gain rf/rin
+xt3 t3 bn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 as=1.74 ad=1.74 ps=13.74 pd=13.74
+xb3p n3o p2 t3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
+xb3m n3d g3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
+xb3d n3d n3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
+xb3o n3o n3d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 as=2.9 ad=2.9 ps=23.16 pd=23.16
+xb3s p3 n3o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 as=8.7 ad=8.7 ps=67.74 pd=67.74
+xb3k p3 bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xb3c n3o nc3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xb3z nc3 p3 vss sky130_fd_pr__res_high_po w=0.35 l=2
+
+* third pole, rf with c3; rf is four units in series, rin a shorter one
+xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=2.70
+xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
+xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.64
+xc3 fo shaper_out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+
+* output stage, inverting, baseline set by vvg
+xto to bn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
+xaop nao vvg to vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
+xaom nad go to vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
+xaod nad nad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xaoo nao nad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xaos shaper_out nao vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18 as=26.1 ad=26.1 ps=203.22 pd=203.22
 xaok shaper_out bn vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=6 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xaoc n3o nco sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xaoz nco shaper_out vss sky130_fd_pr__res_high_po w=0.35 l=4
-xrf fo shaper_out vss sky130_fd_pr__res_high_po w=0.35 l=196
+xaoc nao nco sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xaoz nco shaper_out vss sky130_fd_pr__res_high_po w=0.35 l=1.5
 
 * gate stoppers, where the stability bench breaks each loop
 xsg0 vg g0 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 xsg1 y g1 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 xsg2 z g2 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xsg3 p3 g3 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 xsgo fo go vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 
 * estimated wire loads
@@ -107,6 +126,7 @@ cwcr cr_out vss 20f
 cwx0 x0 vss 10f
 cwy y vss 10f
 cwz z vss 10f
+cwp3 p3 vss 10f
 cwfo fo vss 10f
 cwout shaper_out vss 50f
 

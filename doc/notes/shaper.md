@@ -1,12 +1,12 @@
 # Shaper design notes
 
-The shaper is a CR stage, two buffered RC poles and an inverting output stage whose input tee holds the third pole. Every time constant is a res_high_po against a capacitor. The amplifiers only buffer and add gain.
+The shaper is a CR stage and three RC poles. The first two poles are a poly resistor into a MOS capacitor behind a unity follower. The third is Rf with C3 in the feedback of the inverting output stage, which a third follower drives through Rin. Every time constant is a res_high_po against a capacitor. The amplifiers only buffer and add gain.
 
-The CR stage takes Cpz (four MIM units equal to Cf) and Mpz (an exact copy of Mf, gate vgf, well at csa_ls) into the virtual ground vg of a two-stage amplifier held at vcr. R1 and C1 (one MIM unit, so Cpz/C1 = 4) sit in its feedback. cr_out rests at vcr and falls by Q/C1 times the CR response.
+The CR stage takes Cpz (four MIM units equal to Cf) and Mpz (an exact copy of Mf, gate vgf, well at csa_ls) into the virtual ground vg of a two-stage amplifier held at vcr. R1 and C1 (one MIM unit, so Cpz/C1 = 4) sit in its feedback. cr_out rests at vcr and falls by Q/C1 times the CR response. The amplifier's NMOS mirror is w = 4 um, l = 2 um over 4 um of poly in each source, so its gm is low against the lvt pair and its noise is cut.
 
-The pole nodes sit near 0.75 vdd, where an nfet_01v8_lvt capacitor is inverted at every corner, while cr_out rests at vcr (0.71 to 1.18 V). cr_out is therefore coupled through Ccc (1 pF MIM) into x0, which is held at vhi by a chain of five long pfets in triode. A triode chain was chosen over a weak-inversion device because a subthreshold bias saturates at its nA bias current, so a 0.3 V error after power-up would take over 100 us to clear. The replica meant to set the chain's overdrive pulls its gate line (vgb) to within 50 mV of vss at every corner, so the chain's gates sit near vss. Its resistance and the high-pass time constant have not been measured.
+The pole nodes sit near 0.75 vdd, where an nfet_01v8_lvt capacitor is inverted at every corner, while cr_out rests at vcr (0.71 to 1.18 V). cr_out is therefore coupled through Ccc (2 pF MIM) into x0, which is held at vhi by two long pfets in triode (w = 0.42 um, l = 7.5 um each, gates near vss). The chain's resistance is a trade between start-up and noise. Its thermal noise at x0 falls as 1/(R Ccc^2) in the shaper band, while x0 must settle within about 20 us after the CSA leaves its rail. A larger Ccc with a short chain serves both.
 
-A two-stage unity follower (nfet_01v8_lvt pair) drives the first pole from x0, and a second follower drives the second pole. The output stage is an inverting amplifier with its positive input at vvg. It takes its input from p2 through a tee (Rx, Cm to vss, Ry) that forms the third pole, and Rf sets its gain. Both vhi and vvg come from one filtered resistor string on vdd, so the baseline scales with vdd.
+The third follower drives Rin into the output stage's virtual ground fo. Rf is four units of res_high_po (w = 0.69 um) in series and Rin one shorter unit, so Rf/Rin = 5.4, and C3 (1.2 pF MIM) across Rf makes the third pole. The output stage's noise gain is 6.4 below that pole and falls to 1 above it. Its pair (nfet_01v8_lvt, w = 40 um, 30 uA each) is compensated by 0.5 pF with a 1.5 um poly zero resistor, since the loop now closes near unity feedback. Rin carries the rest level difference between p3 and shaper_out (about 70 uA at tt), sourced by the third follower and sunk by the output stage's sink. The baseline is vvg (1 + Rf/Rin) - p3 Rf/Rin, and both vhi and vvg come from one filtered resistor string on vdd.
 
 ## Ports
 
@@ -20,62 +20,37 @@ A two-stage unity follower (nfet_01v8_lvt pair) drives the first pole from x0, a
 | ib | input | 10 uA sink from the bias network, mirrored here |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The ports are unchanged from the first cut.
-
-## Levels and currents
-
-| Node | ss_1v62_m20C | tt_1v80_27C | ss_1v62_85C | ff_1v98_m20C | Swing at 100 fC |
-|---|---|---|---|---|---|
-| vcr, vg, cr_out | 0.711 | 1.039 | 0.939 | 1.177 | -0.26 to -0.38 V (cr_out) |
-| x0, y, p1 | 1.211 | 1.343 | 1.211 | 1.476 | -0.18 to -0.20 V |
-| p2 | 1.169 | 1.297 | 1.168 | 1.424 | -0.11 V |
-| m | 1.110 | 1.231 | 1.110 | 1.353 | -0.055 V |
-| shaper_out | 0.479 | 0.529 | 0.477 | 0.581 | +0.47 to +0.48 V |
-
-The supply current is 483 uA at tt_1v80_27C and 491 uA at ss_1v62_85C, from a 40 us transient (the 10 uA of ib included). The CR amplifier takes 60 uA in its pair and 60 uA in its second stage, each follower 20 and 30 uA, and the output stage 40 and 180 uA.
-
-## Peaking budget
-
-Each time constant's corner factor was taken from the kit with runs/corner_factors.sp (res_high_po at w = 0.35 um, the 8.66 um MIM unit, the pole capacitor at 1.2 V). The crossings use corners of a scratch configuration that is not kept. The CSA pole is the stand-in's assumed value, not a CSA result. The peaking column scales the tt figure of the transistor shaper (49.1 ns, stand-in deck) by the ratio of an ideal CR-RC^3 model with those factors.
-
-| Corner | R | MIM | MOS C | R1 C1 | pole RC | CSA pole (ns) | Peaking (ns) |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 5 | 49.1 |
-| ss_1v62_85C | 1.137 | 1.139 | 0.994 | 1.295 | 1.130 | 10 | 62.9 |
-| ss_1v62_m20C | 1.079 | 1.139 | 1.002 | 1.229 | 1.081 | 6.5 | 56.1 |
-| ff_1v98_m20C | 0.864 | 0.871 | 1.006 | 0.753 | 0.869 | 3.5 | 40.1 |
-| ss, 1.98 V, -20 C | 1.079 | 1.139 | 1.002 | 1.229 | 1.081 | 6 | 55.4 |
-| ff, 1.62 V, 85 C | 0.911 | 0.871 | 0.997 | 0.793 | 0.909 | 5.5 | 44.6 |
-| ss, res and cap low, -20 C | 0.809 | 0.871 | 1.002 | 0.704 | 0.810 | 6.5 | 41.8 |
-| ss, res and cap low, 85 C | 0.852 | 0.871 | 0.994 | 0.742 | 0.847 | 10 | 47.2 |
-| ff, res and cap high, -20 C | 1.153 | 1.139 | 1.006 | 1.314 | 1.160 | 3.5 | 55.1 |
-| ff, res and cap high, 85 C | 1.215 | 1.139 | 0.997 | 1.385 | 1.212 | 5.5 | 60.4 |
-
-The thin-oxide capacitor moves by less than 1 % between corners in the kit, not by the 3.5 % that the plan assumed, so it does not offset the poly. The MIM in C1 moves with the poly. With these factors the ratio of the extremes is 1.52 with C1 on MIM and 1.44 with every time constant on a MOS capacitor (ideal model), against 1.45. C1 can't be a MOS capacitor, because both of its plates rest at vcr and neither thin-oxide type can be biased into inversion within the supply. The 40 to 60 ns window therefore holds only if the CSA pole spreads less than 3.5 to 10 ns.
+The ports are unchanged from the first cut of this revision.
 
 ## Results
 
-Figures are from the schematic, in scratch decks under scratch/shaper/ that are not kept. The CSA is an ideal stand-in: a high-gain amplifier whose gain-bandwidth gives a single pole (5, 10, 6.5 and 3.5 ns at the four corners), 22 pF at its input, four MIM units for Cf, and a copy of Mf (w = 20 um, l = 5 um) whose gate sits 0.3 V under a slow copy of the csa_ls rest level. vcr comes from an M1 replica (pfet_01v8, w = 20 um, l = 0.18 um, 6 uA). shaper_out is loaded with 2 pF. Charges are 1, 10, 25, 50, 75 and 100 fC, and -100 fC for the positive hit.
+Figures are from the whole channel (schematic core, csa and bias as in the work tree on 2026-12-20), `signoff sim signoff/baofe.toml BENCH --samples 0`, out folders under build/shaper2/. Gain, INL, peaking and undershoot are from pulse (build/shaper2/pf at tt and ss_1v62_m20C, build/shaper2/pg at ss_1v62_85C and ff_1v98_m20C, with the final netlist except that pf used pole resistors 0.8 % shorter), ENC from noise (build/shaper2/nf), margins from shaper_loop (build/shaper2/slf) and the capacitor spread from pole_cv (build/shaper2/pc3).
 
-| Corner | Gain (mV/fC) | INL | Peaking 10 / 100 fC (ns) | Undershoot 10 / 100 fC | Rebound after +100 fC | Baseline |
-|---|---|---|---|---|---|---|
-| tt_1v80_27C | 4.79 | 0.79 % | 48.9 / 49.8 | 1.8 / 1.6 % | 10.7 mV | 0.529 V |
-| ss_1v62_85C | 4.68 | 0.10 % | 61.1 / 61.5 | 1.9 / 1.9 % | 12.7 mV | 0.477 V |
-| ss_1v62_m20C | 4.71 | 0.20 % | 53.1 / 53.3 | 1.1 / 0.8 % | 6.7 mV | 0.479 V |
-| ff_1v98_m20C | 4.76 | 1.61 % | 40.4 / 41.4 | 1.8 / 1.7 % | 11.0 mV | 0.581 V |
+| Corner | Gain (mV/fC) | INL | Peaking (ns) | Undershoot | ENC (e) | Worst loop margin | Pole C spread |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 4.96 | 0.20 % | 47.7 to 49.0 | 1.8 to 2.8 % | 1554 | 64.2 deg | 1.37 % |
+| ss_1v62_85C | 4.71 | 0.14 % | 58.6 to 59.6 | 1.7 to 2.5 % | 1773 | 67.4 deg | 2.01 % |
+| ss_1v62_m20C | 4.91 | 0.14 % | 52.0 to 52.5 | 1.0 to 2.3 % | 1280 | 68.5 deg | 1.77 % |
+| ff_1v98_m20C | 5.00 | 0.45 % | 39.7 to 40.9 | 2.3 to 3.0 % | 1428 | 60.9 deg | 1.04 % |
 
-Loop margins are from benches/shaper_loop.sp (crossing frequency in brackets). The CR amplifier's crossing is its closed-loop bandwidth.
+Loop margins by loop at tt_1v80_27C (crossing in brackets): CR amplifier 64.2 deg (54 MHz), first follower 67.3 deg (113 MHz), second 68.6 deg (112 MHz), third 73.8 deg (158 MHz), output stage 87.3 deg (83 MHz). The CR amplifier is the worst loop at every corner (60.9 deg at ff_1v98_m20C, 39 MHz at ss_1v62_85C).
 
-| Corner | CR amplifier | First follower | Second follower | Output stage |
-|---|---|---|---|---|
-| tt_1v80_27C | 63.4 deg (59 MHz) | 67.4 deg (113 MHz) | 70.1 deg (115 MHz) | 63.1 deg (17.9 MHz) |
-| ss_1v62_85C | 65.0 deg (44 MHz) | 70.4 deg (90 MHz) | 72.7 deg (91 MHz) | 64.6 deg (14.4 MHz) |
-| ss_1v62_m20C | 69.2 deg (59 MHz) | 76.7 deg (119 MHz) | 79.3 deg (121 MHz) | 68.0 deg (17.8 MHz) |
-| ff_1v98_m20C | 61.3 deg (75 MHz) | 64.2 deg (140 MHz) | 67.6 deg (144 MHz) | 61.1 deg (22 MHz) |
+Noise shares at tt_1v80_27C (`signoff sim runs/runs.toml noise_shares`, build/shaper2/nsf): 1211 uV rms at shaper_out, of which the shaper gives 50.9 % of the power (about 1110 e), the core 29.8 %, the csa 17.7 % and bias 1.6 %. The largest shaper devices are R1 (10.5 %), Rb (3.2 %), Ra (2.6 %), the CR pair (2.3 % each), the third follower's pair (1.9 % each) and the second follower's pair (1.8 % each).
 
-benches/pole_cv.sp gives a pole capacitance spread of 1.77 % at ss_1v62_m20C and 1.04 % at ff_1v98_m20C (0.74 pF at p1 and p2, swept 0.25 V below the rest level, and the tee capacitor swept 0.1 V below its own).
+After a supply ramp from zero (scratch deck scratch/shaper2/su_probe.sp, not kept, tt_1v80_27C) the CSA holds csa_out at its rail until about 15 us, x0 is back at vhi by 20 us and shaper_out sits at 0.587 V from 20 us on, within 0.3 mV of its value at 99 us. A 100 fC hit at 100 us does not move csa_out in that deck, so no pulse reaches the shaper.
 
-The shaper's own output noise in `.noise` (10 Hz to 1 GHz, stand-in deck with a noiseless CSA amplifier) is 1.75 mV rms at tt_1v80_27C and 1.89 mV at ss_1v62_85C, about 2280 and 2500 e at the measured gain. The poly resistors do appear in the noise. Of that, the stand-in's own vcr filter takes about 1.06 mV. Ry takes 1.22 mV and the transistors 1.28 mV, then Rf 0.48 mV and R1 0.45 mV (shares at tt_1v80_27C, from 100 kHz).
+## Peaking budget
+
+Each time constant's corner factor was taken from the kit with runs/corner_factors.sp. The CSA pole is the real CSA's rise time constant (5.7 to 7.5 ns over the corners), and the peaking column is the whole channel's (pulse bench, range over charges).
+
+| Corner | R | MIM | MOS C | R1 C1 | pole RC | Rf C3 | CSA pole (ns) | Peaking (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 5.7 to 7.5 | 47.7 to 49.0 |
+| ss_1v62_85C | 1.137 | 1.139 | 0.994 | 1.295 | 1.130 | 1.295 | 5.7 to 7.5 | 58.6 to 59.6 |
+| ss_1v62_m20C | 1.079 | 1.139 | 1.002 | 1.229 | 1.081 | 1.229 | 5.7 to 7.5 | 52.0 to 52.5 |
+| ff_1v98_m20C | 0.864 | 0.871 | 1.006 | 0.753 | 0.869 | 0.753 | 5.7 to 7.5 | 39.7 to 40.9 |
+
+Moving the third pole onto a MIM (Rf C3) adds a second poly-times-MIM time constant, so the extreme ratio is now 1.50 and the window holds only with both ends at its edges. The columns of the CSA pole give the range over the corners, not each corner's value.
 
 ## Failures met
 
@@ -87,12 +62,21 @@ The shaper's own output noise in `.noise` (10 Hz to 1 GHz, stand-in deck with a 
 
 **Stand-in return currents.** A CSA stand-in whose output source was referred to vcr through a voltage source sent its current into vcr, and vcr followed the input. Every stand-in level is now a controlled copy.
 
+**Slow x0 after power-up.** With five triode pfets of l = 20 um and Ccc of 1 pF, x0 recovered from the CSA's rail excursion with a time constant near 13 us, and shaper_out was still 70 mV high 35 us after the ramp (scratch start-up probe, tt_1v80_27C). Two devices of l = 7.5 um with 2 pF settle x0 by 20 us.
+
+**Chain noise.** Cutting the chain to half its resistance with Ccc of 1 pF put each chain device at 2.5 % of the channel's noise power (noise_shares, build/shaper2/ns1). Doubling Ccc keeps the chain out of the top of the list.
+
+**CR loop margin.** The longer, degenerated mirror took the CR amplifier's margin to 57.9 deg at ff_1v98_m20C (build/shaper2/sl3). Its zero resistor is now 3 um instead of 2 um, which gives 60.9 deg.
+
+**Output stage compensation.** With Rf and C3 in feedback the output stage's loop closes near unity gain. Compensation of 2 pF crossed at 11 MHz with 118 deg, 0.5 pF crosses at 83 MHz with 87 deg (shaper_loop, tt_1v80_27C).
+
 ## Open items of this cut
 
-- The output stage's closed-loop bandwidth is 14 to 22 MHz (noise gain near 11 from the tee), far under five times the pole frequency, and it adds about 13 ns to the peaking (ideal model 36 ns, transistors 49 ns at tt). The CR amplifier reaches 44 MHz at ss_1v62_85C against about 59 MHz.
-- Noise: the input tee gives Ry and the output stage's own noise a gain near 11, because the third pole's node carries only 55 mV at 100 fC. The shaper alone is about 1800 e without the stand-in's vcr share, against a budget near 650 e.
-- The positive hit rebounds by 6.7 to 12.7 mV (undershoot of 1 to 2 % of the peak) against about 5 mV.
-- Peaking reaches 61.5 ns at ss_1v62_85C, and the ratio of the extremes is 1.52 (budget table above).
-- INL is 1.61 % at ff_1v98_m20C. The vg node moves by 31 to 61 mV at 100 fC.
-- The high-pass time constant at x0 and the start-up settling of x0 are not measured.
-- Not run: the whole channel, the locked benches with the committed CSA, mismatch, the start-up ramp, and the noise with the real CSA and bias.
+- ENC is 1554 e at tt_1v80_27C and 1773 e at ss_1v62_85C, with the shaper at about 1110 e at tt against about 700 e. R1 alone is about 500 e (C1 of one MIM unit). Larger R1 needs more swing at cr_out than vcr leaves at ss_1v62_m20C. The pole resistors and the follower pairs come next.
+- Peaking is 39.7 ns at ff_1v98_m20C (10 to 100 fC), just under 40 ns, and 59.6 ns at ss_1v62_85C. The extreme ratio of 1.50 must come down, most cheaply by a faster CR amplifier at ss_1v62_85C (39 MHz).
+- pole_cv gives 2.01 % at ss_1v62_85C against 2 %.
+- A positive 100 fC hit rebounds by 18 mV at about 190 ns after the hit and fires out once at tt_1v80_27C (polarity, build/shaper2/pol), against about 5 mV. The rebound is the undershoot of the pulse (2 to 3 % of the peak), so both must come down together.
+- The channel's start-up bench still fails because the CSA does not respond at 100 us. The shaper's own settling was only probed in a scratch deck at tt_1v80_27C.
+- The baseline is 0.587 V at tt_1v80_27C after start-up, above the 0.5 V aimed at, because of the output stage's offset times its noise gain of 6.4.
+- The shaper's own supply current was not measured in this cut. By its mirror ratios it is about 550 uA at tt_1v80_27C (the third follower adds 50 uA and the output pair 20 uA to the 483 uA of the first cut), over the 540 uA share. The whole channel draws 1.31 mA, 2.36 mW (power, build/shaper2/pw).
+- Not run: start-up and polarity at the other corners, mismatch, crossings.

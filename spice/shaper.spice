@@ -26,7 +26,7 @@ xmpz vg vgf csa_ls csa_ls sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5.
 
 * cr stage, one unit of c1 against the four of cpz
 xc1 vg cr_out sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=62.3
+xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=61.68
 
 * cr amplifier, lvt pair at vcr
 xpt0 t0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48
@@ -38,16 +38,29 @@ xa0o n0o n0d s0o vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=
 xr0d s0d vss vss sky130_fd_pr__res_high_po w=0.35 l=4
 xr0o s0o vss vss sky130_fd_pr__res_high_po w=0.35 l=4
 xps0 cr_out bp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48
-xa0s cr_out n0o vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 as=1.74 ad=1.74 ps=13.74 pd=13.74
+xa0s cr_out n0o vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xa0c n0o nc0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xa0z nc0 cr_out vss sky130_fd_pr__res_high_po w=0.35 l=3
+xa0z nc0 cr_out vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * coupling to the pole level through a triode bias chain
-* ccc is large and the chain short, so that x0 settles within about 20 us of the csa leaving
-* its rail while the chain's noise stays below the shaper band
+* the chain is long because every pulse leaves x0 off rest by its area over the chain's time
+* constant, which the output stage multiplies by 5.4 (a positive hit then rebounds and fires)
 xcc x0 cr_out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrr1 vhi vgb x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrr2 x1 vgb x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrr1 vhi vgb x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrr2 x1 vgb x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrr3 x2 vgb x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrr4 x3 vgb x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* power-up assist: xsu holds x0 at vhi until por, lifted to vdd by xsuc during the ramp and then
+* drained by a weak sink, falls through the inverter's threshold some 30 to 45 us after the ramp
+xsu vhi poron x0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsip poron por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsin poron por vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsuc vdd por sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xsk1 por bn sk1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsk2 sk1 bn sk2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsk3 sk2 bn sk3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsk4 sk3 bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * chain gate bias; the sink bottoms the replica, so vgb sits near vss
 xrrr vhi vgb vgb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrrs vgb bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -64,7 +77,7 @@ xb1c n1o nc1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb1z nc1 y vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * first pole
-xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.84
+xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.71
 xcp1 vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * second follower
@@ -79,7 +92,7 @@ xb2c n2o nc2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb2z nc2 z vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * second pole
-xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.84
+xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.71
 xcp2 vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * third follower, driving rin into the output stage's virtual ground
@@ -95,11 +108,11 @@ xb3c n3o nc3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb3z nc3 p3 vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * third pole, rf with c3; rf is four units in series, rin a shorter one
-xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=2.70
-xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
-xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
-xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.64
-xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.64
+xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=2.67
+xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
+xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.60
 xc3 fo shaper_out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
 * output stage, inverting, baseline set by vvg

@@ -25,3 +25,15 @@ The count of out pulses at 1.5 fC was printed as `pulses_q1.5` and signoff skipp
 ## The discriminator loads the shaper
 
 The comparators' inputs, the capacitive attenuator, the delay line and the slow average load shaper_out with about 1.5 pF at 1 to 5 MHz and 0.9 pF at 100 MHz, besides the 0.5 pF pad, in a scratch AC run of the two cells at tt on the schematic, not kept. The shaper's output stage runs at 100 uA to drive it.
+
+## The start-up hit never arrived
+
+The start-up bench moves the hit to 100 us, while the fixture's second step stayed at its 5.1 us default. The injection source's time points then ran backwards, ngspice warned, and no charge arrived at 100 us, so the row failed at every corner with a working channel. The second step now defaults to 1 s, past every run, and the overload bench sets its 5.1 us itself.
+
+## Fault patches follow the cells
+
+The threshold pair of the arming comparator was rebuilt, and the planted fault that swaps its gates no longer applied (patch exited with 1, which signoff reports as an error rather than a catch). The patch was made again against the new cell.
+
+## Run time with the core extracted
+
+The extracted core carries every finger of M1, so one 2 us charge at ss_1v62_m20C takes 21.3 s of analysis time against 12.7 s with the schematic core (runs/charge_time.sp, `make records`). The whole signoff run of the channel took about 25 minutes on 8 cores, most of it in the 16 mismatch samples of the pulse, channel and walk benches.

@@ -10,10 +10,10 @@ xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.5
 xrnf nb bn vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcnf vss bn vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=5 as=8.7 ad=5.8 ps=62.3 pd=41.2
 
-* pole and output levels, 0.75 and 0.6690 of vdd
+* pole and output levels, 0.75 and 0.6425 of vdd
 xrd1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=32.4
-xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=267.6
+xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=43.0
+xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=257.0
 xchi vss vhi vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 xcvg vss vvg vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 
@@ -24,9 +24,10 @@ xcpz3 vg csa_out sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 xcpz4 vg csa_out sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 xmpz vg vgf csa_ls csa_ls sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cr stage, one unit of c1 against the four of cpz
-xc1 vg cr_out sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=61.68
+* cr stage
+* c1 is smaller than a cpz unit so that the signal ahead of the poles is larger and their noise share falls
+xc1 vg cr_out sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=87.39
 
 * cr amplifier, lvt pair at vcr
 xpt0 t0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48
@@ -44,7 +45,7 @@ xa0z nc0 cr_out vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * coupling to the pole level through a triode bias chain
 * the chain is long because every pulse leaves x0 off rest by its area over the chain's time
-* constant, which the output stage multiplies by 5.4 (a positive hit then rebounds and fires)
+* constant, which the output stage multiplies by 3.3 (a positive hit then rebounds and fires)
 xcc x0 cr_out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrr1 vhi vgb x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrr2 x1 vgb x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -77,7 +78,7 @@ xb1c n1o nc1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb1z nc1 y vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * first pole
-xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.71
+xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.82
 xcp1 vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * second follower
@@ -92,7 +93,7 @@ xb2c n2o nc2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb2z nc2 z vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * second pole
-xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.71
+xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.82
 xcp2 vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * third follower, driving rin into the output stage's virtual ground
@@ -107,12 +108,12 @@ xb3k p3 bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=1
 xb3c n3o nc3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb3z nc3 p3 vss sky130_fd_pr__res_high_po w=0.35 l=2
 
-* third pole, rf with c3; rf is four units in series, rin a shorter one
-xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=2.67
-xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
-xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
-xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.60
-xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.60
+* third pole, rf of four units with c3
+xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=4.40
+xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
+xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.632
 xc3 fo shaper_out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
 * output stage, inverting, baseline set by vvg

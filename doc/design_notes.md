@@ -1,44 +1,68 @@
 # Design notes
 
-These notes describe the first cut of the channel as built, where it leaves the plan, and the runs that the design review asked for. The failures met while sizing each block, with their causes and fixes, are kept beside this page in notes/csa.md, notes/shaper.md, notes/cfd.md and notes/channel.md. Every figure here is from the schematic. The figures in the departures table come from the block benches used while sizing, which were not kept; those of the later sections name their runs.
+The channel is a folded-cascode charge amplifier around a single pfet M1, a CR-RC^3 shaper whose four time constants are poly resistors against capacitors, a constant-fraction discriminator and a leading-edge arming comparator, and a bias network. The input core (M1, Cf, Mf) is drawn and extracted; every other block is simulated from its schematic with junction areas and estimated wire loads. The block notes (notes/csa.md, notes/shaper.md, notes/cfd.md, notes/channel.md, notes/layout.md) describe each block in detail and keep every design failure met, with its cause and fix. This page gives the budgets, the runs that the review asked for and the state of the rows.
+
+## Blocks
+
+| Block | Contents | Current at tt |
+|---|---|---|
+| csa_core | M1 (pfet_01v8, 200 fingers of 10 um, L 0.18 um), Cf (four MIM units, 0.6 pF), Mf (pfet_01v8_lvt, W 20 um, L 5 um, well on csa_ls) | 568 uA in M1 |
+| csa | fold sink over 0.37 V of poly degeneration, NMOS cascode, PMOS load and cascode, native follower for csa_ls, Mf's gate replica referred to a copy of vcr | 80 uA |
+| shaper | CR stage (Cpz equal to Cf, Mpz a copy of Mf, C1 and R1 around a two-stage amplifier at vcr), AC coupling to the pole level with a power-up assist, three unity followers, two RC poles on nfet_01v8_lvt capacitors, inverting output stage with Rf parallel C3 as the third pole | about 570 uA |
+| cfd | slow average gated by arm, three-section RC delay, capacitive half, coupled nfet pair, three resistor-loaded stages, latch gated by arm | 51 uA |
+| arming | differential-difference comparator with switched hysteresis, stuck timer, out = arm and fire | 34 uA |
+| bias | 10 uA sinks for every block, replica of M1 in a small folded cascode for vcr, filtered | 24 uA |
+
+The block currents come from the helpers' idle transients of each block, recorded in the block notes. The whole channel draws 2.36 mW at tt (power row of the signoff run).
 
 ## Departures from the plan
 
 | Block | Plan | As built | Reason |
 |---|---|---|---|
-| csa_core | Mf a pfet_01v8 | Mf a pfet_01v8_lvt (W 8 um, L 1 um) in its own well at csa_ls | a standard pfet needs 0.9 to 1 V of Vsg at ss_1v62_m20C for its 15 nA, which would put vgf below vss |
-| csa | rise time inside a 2.5 ns budget | about 20 ns from 10 to 90 %, loop at 14 MHz | the output carries Cf, two Cpz and the load's drains, and M1's gm is fixed by its current |
-| shaper | N = 1, three RC poles on grounded thin-oxide capacitors, gain after the last pole | N = 2, C1 = 0.25 pF, poles on thick-oxide native capacitors at the CR level, two-stage followers, an output stage coupled through Cin with a gain near 3 | noise of R1 and of the late stages, inversion of the pole capacitors at ss_1v62_m20C, bandwidth of the output stage |
-| shaper | time constants near 16.5 ns | 5.5 ns | the slow charge amplifier takes much of the 50 ns peaking |
-| cfd | attenuator toward the slow average, DC-coupled preamp | both comparator inputs coupled by MIM capacitors onto an nfet pair resting near 1 V, attenuation by a capacitive divider | an lvt pair would need 950 um2 a device for 0.5 mV, and an nfet pair has no headroom at a 0.5 V baseline |
-| cfd | hysteretic stage held while arm is low | the latch runs freely and its output is gated by arm | releasing a held latch kicked about 1 mV back onto the inputs, worth up to 3 ns |
-| bias | plain replica of M1 for vcr | replica filtered by 200 kOhm and a 3 pF pfet capacitor | the replica's noise reaches the CR stage as series noise |
+| csa | level shift by a resistor with mirrored current | native nfet follower | the resistor and the feedback devices' wells loaded csa_out, which slowed it |
+| csa | Mf's gate replica referred to the rest level | referred to a copy of vcr made by two matched lvt devices, so vcr carries no current | vcr is the copy of the input's rest level that exists in the channel |
+| shaper | three RC poles on grounded thin-oxide capacitors at the CR level | cr_out coupled by 2 pF into x0 at 0.75 vdd, two RC poles on nfet_01v8_lvt capacitors there, the third pole as Rf parallel C3 in the output stage | no thin-oxide capacitor stays in strong inversion at the CR level at ss_1v62_m20C |
+| shaper | MOS capacitors move against the poly over the corners | they move by under 1 % (0.994 to 1.006) | measured with runs/corner_factors.sp; the peaking spread comes from the poly, the MIM of C1 and C3, and the CSA |
+| cfd | average frozen while arm is high | the average's input is opened while arm is high, and a stuck timer in arming holds arm low after 2.3 to 3.2 us armed | a frozen average never charges after power-up, because the comparator starts armed |
+| cfd | offset costs 1 ns per mV at 10 fC | about 2 ns per mV | cfd_offset run below |
 
-Each block takes one 10 uA current from the bias network on its pin `ib` and derives its own tails from it.
+## Peaking budget
 
-## Runs for the review's findings
+Each time constant's corner factor comes from the kit (runs/corner_factors.sp); the full table with the CSA pole is in notes/shaper.md. The poly moves by 0.864 (ff_1v98_m20C) to 1.137 (ss_1v62_85C), the MIM by 0.871 to 1.139, the nfet_01v8_lvt pole capacitors by under 1 %, and the CSA's dominant pole runs from 5.2 to 7.5 ns. Two time constants (R1 C1 and Rf C3) are poly against MIM, so they move by 0.753 to 1.295, and the two RC poles by the poly alone. The peaking measured over 10 to 100 fC in the signoff run spans @PEAK@. The ratio of the extremes is @RATIO@, above the 1.45 that the revision aimed at, so both ends sit close to the 40 and 60 ns limits and the row holds with little margin.
 
-The first three are runs of `make records`, which runs `signoff sim` on runs/runs.toml. The C-V sweep is the bench pole_cv, judged in every signoff run by the project's own row pole_cap_flatness.
+## Noise
 
-| Finding | Run | Result |
+ENC is the integrated output noise of the noise bench over the peak gain of a 1 fC transient, with the core extracted. The row is missed at tt_1v80_27C and ss_1v62_85C. Each attempt at it is recorded below, with the whole channel's ENC from the run named.
+
+| Attempt | Change | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C | Run |
+|---|---|---|---|---|---|---|
+| first cut | shaping time constants of 5.5 ns | 1920 e | 2186 e | 1673 e | 1781 e | signoff run of the first cut, schematic |
+| 1 | time constants near 15 ns, output stage with a tee carrying the third pole | 2510 e | 2743 e | 2250 e | 2537 e | signoff sim pulse noise, extracted core |
+| 2 | tee replaced by a third follower and an active third pole, CR mirror degenerated, CSA and bias filters and mirrors made quiet | 1554 e | 1773 e | 1280 e | 1428 e | helpers' noise runs, extracted core |
+| 3 | AC coupling made slower and the CR amplifier's offset cut, for the positive-hit rebound | 1543 e | 1762 e | 1291 e | 1415 e | signoff run before this revision's last, extracted core |
+| 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3 | @ENC4@ | signoff run of this revision, extracted core |
+
+Noise shares at tt before attempt 4 (runs/noise_shares.sp, `make records`): M1 about 840 e, the rest of the CSA about 650 e (PMOS load, fold sink and its resistors, cascode), bias about 200 e, shaper about 1100 e with R1 near 500 e. The load and the fold sink are held by headroom at 1.62 V: a source resistor on the load left it 18 mV out of saturation at ss, 1.62 V, -20 C. The next steps are a CR stage with more gain still (its output can swing to about 0.15 V at the slow, cold corner), larger pole capacitors with shorter pole resistors, and a lower-noise load for the charge amplifier.
+
+## Mismatch
+
+All at tt_1v80_27C over 16 fixed seeds, extracted core, from the signoff run: walk @WALKMM@, arm ahead of out at 10 fC @ARMMM@, exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, and INL @INLMM@.
+
+The arming trip points over the same 16 samples come from `signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C` (in `make records`): rising 12.2 to 16.8 mV (sigma 1.13 mV), falling 8.4 to 12.7 mV (sigma 1.11 mV), hysteresis 3.7 to 4.1 mV, for a 15 mV thr. The budget asked for 1.4 mV of offset sigma or less.
+
+The review's run with a 3 mV source in series with one CFD input is `signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C`. It shifts the delayed-side input device's threshold by 3 mV of each sign, which equals a source in series with its gate. On the channel of shaper cut 1 it gave 5.5 ns of walk at -3 mV and 6.0 ns at +3 mV, with the right pulse count at 1.5 and 10 to 100 fC. The walk per millivolt at 10 fC is therefore about 2 ns, twice the plan's figure. The 16 samples stay under 5 ns because the pair's offset sigma is 0.43 mV, but a 3 mV offset would break the walk row.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench (channel, pulse, csa_loop, shaper_loop, pole_cv) once at the crossings of the specification's ranges, with runs/crossings.toml, which includes the locked limits and adds the corners. The core is extracted.
+
+@CROSSINGS@
+
+## Records
+
+| Record | Run | Result |
 |---|---|---|
-| CPU time of one 2 us charge | runs/charge_time.sp at ss_1v62_m20C | 3.2 s of analysis time (9934 iterations), schematic; to be repeated once the core is extracted |
-| headroom at ss, 1.62 V, -20 C | runs/headroom.sp at ss_1v62_m20C | Vds minus Vdsat of M1 0.945 V, fold sink 0.127 V, NMOS cascode 0.155 V, PMOS load 0.028 V, load cascode 0.578 V; input at 0.716 V, csa_out at 0.829 V |
-| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C | M1 1.010 V, fold sink 0.044 V, NMOS cascode 0.563 V, PMOS load 0.0095 V, load cascode 0.210 V; input at 1.073 V |
-| C-V of the pole capacitors | benches/pole_cv.sp at ss_1v62_m20C and ff_1v98_m20C, from the rest level down by 0.3 V | 2.5 % at ss_1v62_m20C (rest 0.710 V), 0.6 % at ff_1v98_m20C (rest 1.177 V) |
-
-The PMOS load of the charge amplifier keeps only 10 to 28 mV of saturation margin at the two headroom corners, and the pole capacitors miss the 2 % asked by 0.5 % at the slow, cold corner. Both stand in the pending list.
-
-## Noise of this cut
-
-The ENC row is missed: 1920 e at tt_1v80_27C and 2186 e at ss_1v62_85C in the noise bench of the signoff run. The noise_shares run of `make records` (runs/noise_shares.sp, a `.noise` of the whole channel at tt_1v80_27C with ngspice's integrated totals device by device, 10 Hz to 10 GHz) splits the output noise power as follows.
-
-| Source | Share of output noise power |
-|---|---|
-| charge amplifier, of which M1 27 %, the PMOS load 5 % and the fold sink 4 % | 39 % |
-| shaper, of which the CR amplifier's NMOS mirror 10 % and the followers' mirrors 10 % | 35 % |
-| bias network (reference diode and the shaper's sink) | 9 % |
-| discriminator and arming | under 0.1 % |
-| flicker noise of all devices, within the above | 14 % |
-
-The next steps are the NMOS mirrors of the CR amplifier and the followers (lower gm or degeneration), the bias reference's flicker noise, and a slower shaping once the charge amplifier rises faster.
+| CPU time of one 2 us charge at ss_1v62_m20C | runs/charge_time.sp, `make records` | 21.3 s of analysis time with the core extracted, 12.7 s with the schematic core |
+| headroom at ss, 1.62 V, -20 C | runs/headroom.sp, `make records` | @HRCOLD@ |
+| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C | @HRHOT@ |
+| input capacitance of the drawn core | benches/core_input.sp in `signoff run signoff/csa_core.toml` | 1.98 to 2.16 pF over the corners, extracted |

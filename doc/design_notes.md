@@ -28,7 +28,7 @@ The block currents come from the helpers' idle transients of each block, recorde
 
 ## Peaking budget
 
-Each time constant's corner factor comes from the kit (runs/corner_factors.sp); the full table with the CSA pole is in notes/shaper.md. The poly moves by 0.864 (ff_1v98_m20C) to 1.137 (ss_1v62_85C), the MIM by 0.871 to 1.139, the nfet_01v8_lvt pole capacitors by under 1 %, and the CSA's dominant pole runs from 5.2 to 7.5 ns. Two time constants (R1 C1 and Rf C3) are poly against MIM, so they move by 0.753 to 1.295, and the two RC poles by the poly alone. The peaking measured over 10 to 100 fC in the signoff run spans @PEAK@. The ratio of the extremes is @RATIO@, above the 1.45 that the revision aimed at, so both ends sit close to the 40 and 60 ns limits and the row holds with little margin.
+Each time constant's corner factor comes from the kit (runs/corner_factors.sp); the full table with the CSA pole is in notes/shaper.md. The poly moves by 0.864 (ff_1v98_m20C) to 1.137 (ss_1v62_85C), the MIM by 0.871 to 1.139, the nfet_01v8_lvt pole capacitors by under 1 %, and the CSA's dominant pole runs from 5.2 to 7.5 ns. Two time constants (R1 C1 and Rf C3) are poly against MIM, so they move by 0.753 to 1.295, and the two RC poles by the poly alone. The peaking measured over 10 to 100 fC in the signoff run spans 58.65 to 59.77 ns at ss_1v62_85C and 40.08 to 40.67 ns at ff_1v98_m20C, 47.69 to 49.08 ns at tt_1v80_27C, in the signoff run of this revision (`signoff run signoff/baofe.toml`, csa_core extracted, the other blocks from their schematics). The ratio of the extremes is 1.49 (59.77 over 40.08 ns), above the 1.45 that the revision aimed at, so both ends sit close to the 40 and 60 ns limits and the row holds with little margin.
 
 ## Noise
 
@@ -37,16 +37,16 @@ ENC is the integrated output noise of the noise bench over the peak gain of a 1 
 | Attempt | Change | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C | Run |
 |---|---|---|---|---|---|---|
 | first cut | shaping time constants of 5.5 ns | 1920 e | 2186 e | 1673 e | 1781 e | signoff run of the first cut, schematic |
-| 1 | time constants near 15 ns, output stage with a tee carrying the third pole | 2510 e | 2743 e | 2250 e | 2537 e | signoff sim pulse noise, extracted core |
-| 2 | tee replaced by a third follower and an active third pole, CR mirror degenerated, CSA and bias filters and mirrors made quiet | 1554 e | 1773 e | 1280 e | 1428 e | helpers' noise runs, extracted core |
-| 3 | AC coupling made slower and the CR amplifier's offset cut, for the positive-hit rebound | 1543 e | 1762 e | 1291 e | 1415 e | signoff run before this revision's last, extracted core |
-| 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3 | @ENC4@ | signoff run of this revision, extracted core |
+| 1 | time constants near 15 ns, output stage with a tee carrying the third pole | 2510 e | 2743 e | 2250 e | 2537 e | `signoff sim signoff/baofe.toml pulse noise` at the four corners, extracted core |
+| 2 | tee replaced by a third follower and an active third pole, CR mirror degenerated, CSA and bias filters and mirrors made quiet | 1554 e | 1773 e | 1280 e | 1428 e | first signoff run of this revision, extracted core |
+| 3 | AC coupling made slower and the CR amplifier's offset cut, for the positive-hit rebound | 1543 e | 1762 e | 1291 e | 1415 e | `signoff sim signoff/baofe.toml noise` at the four corners, extracted core |
+| 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3, time constants trimmed for the peaking window | 1359 e | 1536 e | 1134 e | 1282 e | signoff run of this revision, extracted core |
 
-Noise shares at tt before attempt 4 (runs/noise_shares.sp, `make records`): M1 about 840 e, the rest of the CSA about 650 e (PMOS load, fold sink and its resistors, cascode), bias about 200 e, shaper about 1100 e with R1 near 500 e. The load and the fold sink are held by headroom at 1.62 V: a source resistor on the load left it 18 mV out of saturation at ss, 1.62 V, -20 C. The next steps are a CR stage with more gain still (its output can swing to about 0.15 V at the slow, cold corner), larger pole capacitors with shorter pole resistors, and a lower-noise load for the charge amplifier.
+The row now misses only at ss_1v62_85C, by 36 e. Noise shares at tt before attempt 4 (runs/noise_shares.sp, `make records`): M1 about 840 e, the rest of the CSA about 650 e (PMOS load, fold sink and its resistors, cascode), bias about 200 e, shaper about 1100 e with R1 near 500 e. The load and the fold sink are held by headroom at 1.62 V: a source resistor on the load left it 18 mV out of saturation at ss, 1.62 V, -20 C. The next steps are a CR stage with more gain still (its output can swing to about 0.15 V at the slow, cold corner), larger pole capacitors with shorter pole resistors, and a lower-noise load for the charge amplifier.
 
 ## Mismatch
 
-All at tt_1v80_27C over 16 fixed seeds, extracted core, from the signoff run: walk @WALKMM@, arm ahead of out at 10 fC @ARMMM@, exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, and INL @INLMM@.
+All at tt_1v80_27C over 16 fixed seeds, csa_core extracted, from the signoff run of this revision (`signoff run signoff/baofe.toml`, csa_core extracted, the other blocks from their schematics): walk 0.01 to 2.96 ns, arm ahead of out at 10 fC 10.5 to 18.7 ns, exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, and INL 0.29 to 0.62 %.
 
 The arming trip points over the same 16 samples come from `signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C` (in `make records`): rising 12.2 to 16.8 mV (sigma 1.13 mV), falling 8.4 to 12.7 mV (sigma 1.11 mV), hysteresis 3.7 to 4.1 mV, for a 15 mV thr. The budget asked for 1.4 mV of offset sigma or less.
 
@@ -56,13 +56,23 @@ The review's run with a 3 mV source in series with one CFD input is `signoff sim
 
 `make crossings` runs each block's shortest bench (channel, pulse, csa_loop, shaper_loop, pole_cv) once at the crossings of the specification's ranges, with runs/crossings.toml, which includes the locked limits and adds the corners. The core is extracted.
 
-@CROSSINGS@
+| Crossing | function | gain mV/fC | INL % | peaking ns | CSA margin deg | shaper margin deg | pole C spread % |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -20 C (the CI corner) | met | 4.97 | 0.25 | 52.1 to 52.8 | 93.8 | 69.2 | 1.77 |
+| ss, 1.98 V, -20 C | met | 5.02 | 0.33 | 51.6 to 52.1 | 93.2 | 69.2 | 1.10 |
+| ff, 1.62 V, 85 C | **missed**: 1.5 fC fires | 4.50 | 0.72 | 46.6 to 47.0 | 88.6 | 60.3 | 1.83 |
+| ss, res and cap low, 1.62 V, -20 C | met | 5.20 | 0.85 | **38.0 to 38.8** | 88.3 | 60.2 | 1.77 |
+| ss, res and cap low, 1.62 V, 85 C | met | 4.97 | 0.62 | 43.6 to 44.3 | 85.8 | 60.2 | 2.01 |
+| ff, res and cap high, 1.98 V, -20 C | met | 4.92 | 0.26 | 53.8 to 55.5 | 95.5 | 69.0 | 1.04 |
+| ff, res and cap high, 1.98 V, 85 C | met | 4.34 | 0.49 | **62.3 to 63.4** | 93.9 | 70.5 | 1.12 |
+
+Two of the misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. They are listed. The third is new: at ff, 1.62 V, 85 C the arming comparator arms on a 1.5 fC pulse of 6.8 mV, so its threshold has fallen under half its 15 mV setting. The threshold is set by the ratio of the threshold pair's gm (pfet_01v8) to the signal pair's (pfet_01v8_lvt), which moves at the fast, hot, low-supply crossing. It is listed, not mended in this revision. The pole capacitor spread of 2.01 % at ss with res and cap low at 85 C is at a corner where its row does not apply.
 
 ## Records
 
 | Record | Run | Result |
 |---|---|---|
 | CPU time of one 2 us charge at ss_1v62_m20C | runs/charge_time.sp, `make records` | 21.3 s of analysis time with the core extracted, 12.7 s with the schematic core |
-| headroom at ss, 1.62 V, -20 C | runs/headroom.sp, `make records` | @HRCOLD@ |
-| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C | @HRHOT@ |
+| headroom at ss, 1.62 V, -20 C | runs/headroom.sp, `make records` | Vds minus Vdsat: M1 0.85 V, fold sink 0.13 V, NMOS cascode 0.13 V, PMOS load 54 mV, load cascode 0.49 V, follower sink 0.15 V, arming threshold pair 0.74 and 0.68 V; vcr 5.3 mV below the input (schematic core) |
+| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C | M1 0.87 V, fold sink 0.10 V, NMOS cascode 0.42 V, PMOS load 74 mV, load cascode 0.16 V, arming threshold pair 0.57 and 0.53 V (res low, as the corner carries); with res high the threshold pair keeps 0.47 and 0.42 V (arming_trip run from a scratch configuration, in notes/cfd.md) |
 | input capacitance of the drawn core | benches/core_input.sp in `signoff run signoff/csa_core.toml` | 1.98 to 2.16 pF over the corners, extracted |

@@ -115,6 +115,6 @@ The revision drives csa_ls from a follower, halves Cpz, keeps the cascode near 5
 
 **Start-up bench gives no hit.** benches/startup.sp sets tedge to 100 us but leaves tedge2 at its 5.1 us default, so the injection source's PWL has falling time points, ngspice warns, and no charge reaches the input at 100 us. With tedge2 set to 200 us in a scratch copy (scratch/csa2/startup_fix.sp, not kept) the bench passes at all four corners (run build/csa2/suf4), and csa_out, csa_ls, vgf and vcr settle 27 to 32 us after the start of the ramp (startup_in.sp, the same bench with these nodes saved).
 
-## Not yet done
+## Open items
 
-The pair and the bias give 679 e at tt and 752 e at ss_1v62_85C against about 550 e. The PMOS load and the fold sink are most of it, and both are held by headroom. Mismatch of Mf against Mpz has not been sampled. The crossings of passives against transistors have not been run on the new filters.
+The pair and the bias give 679 e at tt and 752 e at ss_1v62_85C against about 550 e (noise_shares runs of this pass, extracted core). The PMOS load and the fold sink are most of it, and both are held by headroom. Mismatch of Mf against Mpz is sampled only through the inl_mismatch row of the signoff run (0.29 to 0.62 % over 16 samples). The crossings were run with `make crossings` on the final channel, and the CSA loop keeps 85.8 deg or more at every crossing (design notes).

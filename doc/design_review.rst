@@ -21,7 +21,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The CFD comparator has no rest state because both inputs sit on one DC node. With a negative offset it rests fired and out rises on the arm edge.
      - serious
      - The output is held unfired while arm is low, with f = 0.5 and a three-section RC delay. As built, the latch runs freely and its output is gated by arm, because releasing a held latch kicked the inputs.
-     - channel and walk benches, which require exactly one pulse per charge; the cfd_offset run with a 3 mV source in series with one CFD input, of both signs (5.5 and 6.0 ns of walk at tt, recorded in the design notes and listed)
+     - channel and walk benches, which require exactly one pulse per charge; the cfd_offset run with a 3 mV source in series with one CFD input, of both signs (4.5 ns of walk at tt for either sign on the final channel, recorded in the design notes)
    * - 3
      - With a one-pole delay the walk is 1.3 to 3.4 ns per mV at 10 fC, so hysteresis and the worst of 16 offsets give 4 to 10 ns.
      - serious
@@ -71,7 +71,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The noise budget omitted R1, the pole stages and the amplifiers. R1 of 40 kOhm at the CR virtual ground alone gives about 700 e at 85 C with N = 1, and with the other rows the total passes 1500 e.
      - serious
      - N = 2 with matched Mpz copies, and most of the gain moved into the CR stage (C1 = 0.25 pF). The row is still missed at 1920 to 2186 e. The largest shares after M1 are the NMOS mirrors of the shaper's amplifiers and the bias reference.
-     - enc row at four corners (1536 e at ss_1v62_85C in this revision, pending after four recorded attempts); noise_shares run in the design notes
+     - enc row at four corners (1536 e at ss_1v62_85C in this revision, pending after five recorded attempts); noise_shares run in the design notes
    * - 13
      - The pulse was shaped by the amplifiers. At 100 fC and tt csa_out reached 0.10 of its 0.16 V in 3 ns and crept to its rest over 50 ns, the output stage's summing node moved by 60 mV, and shaper_out undershot by 54 % of its peak (16 % at 10 fC). A positive 100 fC hit fired out on the rebound.
      - serious

@@ -13,7 +13,7 @@ The channel is a folded-cascode charge amplifier around a single pfet M1, a CR-R
 | arming | differential-difference comparator with switched hysteresis, stuck timer, out = arm and fire | 34 uA |
 | bias | 10 uA sinks for every block, replica of M1 in a small folded cascode for vcr, filtered | 24 uA |
 
-The block currents come from the helpers' idle transients of each block, recorded in the block notes. The whole channel draws 2.36 mW at tt (power row of the signoff run).
+The block currents come from idle transients of each block in scratch decks that were not kept, recorded in the block notes. The whole channel draws 2.36 mW at tt (power row of the signoff run).
 
 ## Departures from the plan
 
@@ -24,7 +24,7 @@ The block currents come from the helpers' idle transients of each block, recorde
 | shaper | three RC poles on grounded thin-oxide capacitors at the CR level | cr_out coupled by 2 pF into x0 at 0.75 vdd, two RC poles on nfet_01v8_lvt capacitors there, the third pole as Rf parallel C3 in the output stage | no thin-oxide capacitor stays in strong inversion at the CR level at ss_1v62_m20C |
 | shaper | MOS capacitors move against the poly over the corners | they move by under 1 % (0.994 to 1.006) | measured with runs/corner_factors.sp; the peaking spread comes from the poly, the MIM of C1 and C3, and the CSA |
 | cfd | average frozen while arm is high | the average's input is opened while arm is high, and a stuck timer in arming holds arm low after 2.3 to 3.2 us armed | a frozen average never charges after power-up, because the comparator starts armed |
-| cfd | offset costs 1 ns per mV at 10 fC | about 2 ns per mV | cfd_offset run below |
+| cfd | offset costs 1 ns per mV at 10 fC | about 1.5 ns per mV | cfd_offset run below |
 
 ## Peaking budget
 
@@ -41,8 +41,9 @@ ENC is the integrated output noise of the noise bench over the peak gain of a 1 
 | 2 | tee replaced by a third follower and an active third pole, CR mirror degenerated, CSA and bias filters and mirrors made quiet | 1554 e | 1773 e | 1280 e | 1428 e | first signoff run of this revision, extracted core |
 | 3 | AC coupling made slower and the CR amplifier's offset cut, for the positive-hit rebound | 1543 e | 1762 e | 1291 e | 1415 e | `signoff sim signoff/baofe.toml noise` at the four corners, extracted core |
 | 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3, time constants trimmed for the peaking window | 1359 e | 1536 e | 1134 e | 1282 e | signoff run of this revision, extracted core |
+| 5, not adopted | C1 cut further to 6.85 um, R1 and Rin lengthened to match | 1354 e | 1541 e | 1109 e | 1247 e | `signoff sim` of pulse and noise on a scratch copy of the shaper, extracted core |
 
-The row now misses only at ss_1v62_85C, by 36 e. Noise shares at tt before attempt 4 (runs/noise_shares.sp, `make records`): M1 about 840 e, the rest of the CSA about 650 e (PMOS load, fold sink and its resistors, cascode), bias about 200 e, shaper about 1100 e with R1 near 500 e. The load and the fold sink are held by headroom at 1.62 V: a source resistor on the load left it 18 mV out of saturation at ss, 1.62 V, -20 C. The next steps are a CR stage with more gain still (its output can swing to about 0.15 V at the slow, cold corner), larger pole capacitors with shorter pole resistors, and a lower-noise load for the charge amplifier.
+The row now misses only at ss_1v62_85C, by 36 e. The fifth attempt shows that the CR stage's gain is spent: ENC at ss_1v62_85C did not fall, INL at ff_1v98_m20C rose to 1.02 % and the peaking left the window at both ends (39.2 and 60.1 ns), so it was not adopted. Noise shares at tt before attempt 4 (runs/noise_shares.sp, `make records`): M1 about 840 e, the rest of the CSA about 650 e (PMOS load, fold sink and its resistors, cascode), bias about 200 e, shaper about 1100 e with R1 near 500 e. The load and the fold sink are held by headroom at 1.62 V: a source resistor on the load left it 18 mV out of saturation at ss, 1.62 V, -20 C. The next steps are a CR stage with more gain still (its output can swing to about 0.15 V at the slow, cold corner), larger pole capacitors with shorter pole resistors, and a lower-noise load for the charge amplifier.
 
 ## Mismatch
 
@@ -50,7 +51,7 @@ All at tt_1v80_27C over 16 fixed seeds, csa_core extracted, from the signoff run
 
 The arming trip points over the same 16 samples come from `signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C` (in `make records`): rising 12.2 to 16.8 mV (sigma 1.13 mV), falling 8.4 to 12.7 mV (sigma 1.11 mV), hysteresis 3.7 to 4.1 mV, for a 15 mV thr. The budget asked for 1.4 mV of offset sigma or less.
 
-The review's run with a 3 mV source in series with one CFD input is `signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C`. It shifts the delayed-side input device's threshold by 3 mV of each sign, which equals a source in series with its gate. On the channel of shaper cut 1 it gave 5.5 ns of walk at -3 mV and 6.0 ns at +3 mV, with the right pulse count at 1.5 and 10 to 100 fC. The walk per millivolt at 10 fC is therefore about 2 ns, twice the plan's figure. The 16 samples stay under 5 ns because the pair's offset sigma is 0.43 mV, but a 3 mV offset would break the walk row.
+The review's run with a 3 mV source in series with one CFD input is `signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C` (in `make records`). It shifts the delayed-side input device's threshold by 3 mV of each sign, which equals a source in series with its gate. On the final channel it gives 4.50 ns of walk at +3 mV (10 fC at 66.0 ns, 100 fC at 61.5 ns) and 4.50 ns at -3 mV (56.0 and 60.5 ns), with no pulse at 1.5 fC and one at every charge from 10 to 100 fC (schematic core, build/lead/cfdo). The walk per millivolt at 10 fC is therefore about 1.5 ns, against the plan's 1 ns, and a 3 mV offset still holds the 5 ns row. On the channel of the first shaper cut the same run gave 5.5 and 6.0 ns.
 
 ## Crossings
 

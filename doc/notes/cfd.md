@@ -90,7 +90,7 @@ It shifts the threshold of the delayed-side input device by 3 mV of each sign, w
 | -3 mV | 69.52 / 66.52 / 65.00 / 64.12 / 64.02 | 5.51 ns | 0 / 1 each |
 | +3 mV | 57.02 / 60.52 / 62.00 / 62.53 / 63.01 | 5.99 ns | 0 / 1 each |
 
-At the gates, 1 mV of offset is therefore worth about 2 ns at 10 fC, not the 1 ns of the plan. The same channel gave 0.52 ns of walk and 11.2 ns of arm lead at tt in the walk bench.
+At the gates, 1 mV of offset is therefore worth about 2 ns at 10 fC, not the 1 ns of the plan. On the final channel (shaper of this revision, schematic core) the same command gives 4.50 ns of walk for either sign, 66.0 / 61.5 ns at 10 / 100 fC for +3 mV and 56.0 / 60.5 ns for -3 mV, so about 1.5 ns per mV. The same channel gave 0.52 ns of walk and 11.2 ns of arm lead at tt in the walk bench.
 
 ## Design failures
 

@@ -37,3 +37,7 @@ The threshold pair of the arming comparator was rebuilt, and the planted fault t
 ## Run time with the core extracted
 
 The extracted core carries every finger of M1, so one 2 us charge at ss_1v62_m20C takes 21.3 s of analysis time against 12.7 s with the schematic core (runs/charge_time.sp, `make records`). The whole signoff run of the channel took about 25 minutes on 8 cores, most of it in the 16 mismatch samples of the pulse, channel and walk benches.
+
+## Copies by m are not the same in .noise
+
+Folding the eight pfet capacitors of the vcr filter into one instance with m = 8 raised the channel's ENC at tt_1v80_27C from 1359 e to 1394 e and left ss_1v62_85C at 1536 e (`signoff sim signoff/baofe.toml noise`, extracted core), although the capacitance is the same. The filter capacitors therefore stay separate instances, like matched devices.

@@ -31,7 +31,7 @@ xccr vrep vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * vcr is the cr stage's reference and sees its noise gain, so the replica is filtered far
 * below the shaper band (about 110 kHz). the capacitor is large and the resistor short,
 * because the resistor's noise in band falls with its value times the square of the capacitor.
-* the capacitor is eight instances, because one instance with m = 8 gave 2.5 % more ENC at tt in .noise.
+* the capacitor is eight instances: folding it (and the load gate capacitor of csa) into m copies gave 2.5 % more ENC at tt in .noise.
 xrf vrep vcr vss sky130_fd_pr__res_high_po w=0.35 l=55
 xcf1 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcf2 vdd vcr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58

@@ -40,4 +40,4 @@ The extracted core carries every finger of M1, so one 2 us charge at ss_1v62_m20
 
 ## Copies by m are not the same in .noise
 
-Folding the eight pfet capacitors of the vcr filter into one instance with m = 8 raised the channel's ENC at tt_1v80_27C from 1359 e to 1394 e and left ss_1v62_85C at 1536 e (`signoff sim signoff/baofe.toml noise`, extracted core), although the capacitance is the same. The filter capacitors therefore stay separate instances, like matched devices.
+Folding the eight pfet capacitors of the vcr filter and the four of the CSA load's gate filter into single instances with m = 8 and m = 4 raised the channel's ENC at tt_1v80_27C from 1359 e to 1394 e and left ss_1v62_85C at 1536 e (`signoff sim signoff/baofe.toml noise`, extracted core), although the capacitance is the same. The filter capacitors therefore stay separate instances, like matched devices.

@@ -7,7 +7,7 @@ CORNER ?= tt_1v80_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv unit gds plots signoff test sim pending records crossings clean
+.PHONY: all venv unit gds model plots signoff test sim pending records crossings model-records clean
 
 all: test
 
@@ -28,6 +28,13 @@ build/gds/csa_core.gds: layout/csa_core.py
 	@mkdir -p build/gds
 	$(PYTHON_KLAYOUT) layout/csa_core.py $@
 
+# the verilog-a model, compiled from source
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf model/channel.va -o $@
+
 # committed picture of the drawn core, made from the same script
 plots: doc/csa_core_layout.png
 
@@ -36,7 +43,7 @@ doc/csa_core_layout.png: layout/csa_core.py
 	$(PYTHON_KLAYOUT) layout/csa_core.py build/plots/csa_core.gds --png $@
 
 # every configuration, whole; signoff exits 1 on a failure that is not pending
-signoff: venv gds
+signoff: venv gds model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(RUN) signoff run $$config || status=1; \
@@ -74,4 +81,16 @@ crossings: venv gds
 	@for corner in $(CROSSINGS); do \
 	  $(RUN) signoff sim runs/crossings.toml channel pulse csa_loop shaper_loop pole_cv --corner $$corner \
 	    --out build/crossings/$$corner -j 4 | grep -v '^Not a sign-off'; \
+	done
+
+# records that run through the model, outside CI: the model bench fits the parameters at each
+# corner, then the model sweeps charge in 1 fC steps, the strip from 5 to 40 pF and the spectrum
+MODEL_CORNERS := tt_1v80_27C ss_1v62_85C
+
+model-records: venv gds model
+	@set -e; mkdir -p build/records; for corner in $(MODEL_CORNERS); do \
+	  $(RUN) signoff sim signoff/baofe.toml model --corner $$corner --out build/records/model_$$corner > build/records/model_$$corner.log; \
+	  head -n 1 build/records/model_$$corner.log; \
+	  $(RUN) python3 -m measure.records build/records/model_$$corner/spec/model/$$corner/model_parameters.txt \
+	    build/records/model_$$corner/records $$corner; \
 	done

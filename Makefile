@@ -7,7 +7,7 @@ CORNER ?= tt_1v80_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv unit gds model plots signoff test sim pending records crossings model-records clean
+.PHONY: all venv unit gds model plots signoff test sim pending records crossings model-records datasheet clean
 
 all: test
 
@@ -18,7 +18,7 @@ $(PY): requirements.txt
 
 venv: $(PY)
 
-unit: venv
+unit: venv model
 	$(PY) -m pytest -q tests
 
 # the drawn input core, from its script
@@ -94,3 +94,9 @@ model-records: venv gds model
 	  $(RUN) python3 -m measure.records build/records/model_$$corner/spec/model/$$corner/model_parameters.txt \
 	    build/records/model_$$corner/records $$corner; \
 	done
+
+# plots and results tables of the datasheet and README, from the last signoff run and the model's
+# records; RUN names that run in the tables
+datasheet: venv plots
+	@test -n "$(RUN_NAME)" || { echo "make datasheet RUN_NAME='the signoff run'"; exit 1; }
+	$(RUN) python3 doc/datasheet.py --run "$(RUN_NAME)"

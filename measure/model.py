@@ -725,7 +725,7 @@ def bench(folder, header, netlist):
     parameters.write(folder / "model_parameters.txt")
     lines = parameters.figures() + fit_lines
     enc, gain, _ = model_enc(parameters, folder)
-    lines += [("model_enc_e", enc), ("model_gain_mv_fc", gain)]
+    lines += [("model_enc_e", enc), ("model_gain_mv_fc", gain * 1e3)]
     return lines + compare(parameters, folder)
 
 

@@ -29,15 +29,13 @@ set num_threads=1
 tran 0.1n 100n 0 0.1n
 meas tran rest avg v(shaper_out) from=50n to=100n
 echo "rest $&rest"
-let q = 0
-while q <= {top}
-  let a = q * 1e-15 / 0.5e-9
+foreach q {charges}
+  let a = $q * 1e-15 / 0.5e-9
   alterparam amp = $&a
   reset
   tran 0.1n {stop} 0 0.1n
   meas tran top max v(shaper_out) from=100n to={stop}
-  echo "peak $&q $&top"
-  let q = q + 1
+  echo "peak $q $&top"
 end
 .endc
 .end
@@ -89,7 +87,8 @@ def gain_falls(charges, peaks, falls=GAIN_FALLS_PCT):
 
 
 def linearity(parameters, folder, top=SWEEP_FC):
-    deck = SWEEP_DECK.format(osdi=OSDI, model=parameters.model_line(), top=top, stop=f"{STOP / 2:g}")
+    charges = " ".join(str(charge) for charge in range(top + 1))
+    deck = SWEEP_DECK.format(osdi=OSDI, model=parameters.model_line(), charges=charges, stop=f"{STOP / 2:g}")
     run_ngspice(deck, folder, "linearity", [])
     charges, peaks = parse_sweep((Path(folder) / "linearity.log").read_text(), top)
     inside = charges <= LINEARITY_FC
@@ -145,8 +144,9 @@ def main(argv=None):
     except MeasureError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
-    print(f"# {header}")
-    print(format_lines(lines))
+    text = f"# {header}\n{format_lines(lines)}\n"
+    (Path(args.folder) / "summary.txt").write_text(text)
+    print(text, end="")
     return 0
 
 

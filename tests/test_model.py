@@ -219,13 +219,10 @@ def test_bench_fails_without_the_compiled_model(tmp_path, monkeypatch):
 
 # the compiled model against the transfer functions that the fit uses
 
-needs_model = pytest.mark.skipif(
-    shutil.which("ngspice") is None or not model.OSDI.is_file(), reason="ngspice or build/model/channel.osdi missing"
-)
-
-
-@needs_model
 def test_compiled_model_matches_its_transfer_functions(tmp_path):
+    # needs ngspice and build/model/channel.osdi (make model); without them the test fails
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing"
     t0 = 100e-9
     t = np.array([0.0, t0, t0 + 0.5e-9, t0 + 1e-9, model.STOP])
     current = np.array([0.0, 0.0, 20e-6, 0.0, 0.0])

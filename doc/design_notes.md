@@ -1,6 +1,6 @@
 # Design notes
 
-The channel is a folded-cascode charge amplifier around a single pfet M1, a CR-RC^3 shaper whose four time constants are poly resistors against capacitors, a constant-fraction discriminator and a leading-edge arming comparator, and a bias network. The input core (M1, Cf, Mf) is drawn and extracted; every other block is simulated from its schematic with junction areas and estimated wire loads. The block notes (notes/csa.md, notes/shaper.md, notes/cfd.md, notes/channel.md, notes/layout.md) describe each block in detail and keep every design failure met, with its cause and fix. This page gives the budgets, the runs that the review asked for and the state of the rows.
+The channel is a folded-cascode charge amplifier around a single pfet M1, a CR-RC^3 shaper whose four time constants are poly resistors against capacitors, a constant-fraction discriminator and a leading-edge arming comparator, and a bias network. The input core (M1, Cf, Mf) is drawn and extracted; every other block is simulated from its schematic with junction areas and estimated wire loads. The block notes (notes/csa.md, notes/shaper.md, notes/cfd.md, notes/channel.md, notes/layout.md, notes/model.md) describe each block in detail and keep every design failure met, with its cause and fix. This page gives the budgets, the runs that the review asked for and the state of the rows.
 
 ## Blocks
 
@@ -68,6 +68,37 @@ The review's run with a 3 mV source in series with one CFD input is `signoff sim
 | ff, res and cap high, 1.98 V, 85 C | met | 4.34 | 0.49 | **62.3 to 63.4** | 93.9 | 70.5 | 1.12 |
 
 Two of the misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. They are listed. The third is new: at ff, 1.62 V, 85 C the arming comparator arms on a 1.5 fC pulse of 6.8 mV, so its threshold has fallen under half its 15 mV setting. The threshold is set by the ratio of the threshold pair's gm (pfet_01v8) to the signal pair's (pfet_01v8_lvt), which moves at the fast, hot, low-supply crossing. It is listed, not mended in this revision. The pole capacitor spread of 2.01 % at ss with res and cap low at 85 C is at a corner where its row does not apply.
+
+The arming comparator's trip points at that crossing come from runs/arming_trip.sp (`signoff sim runs/runs.toml arming_trip --schematic --corner ff_1v98_m20C --at vdd=1.62 --at temp=85`): 6.6 mV rising and 12.2 mV falling for a 15 mV thr, against 15.0 and 11.1 mV at tt_1v80_27C. At rest the first stage's outputs sit 33 mV apart there (42 mV at tt) and the second stage's outputs only 25 mV apart (166 mV at tt), so the second stage's gain collapses at the fast, hot, low-supply crossing and its balance sets the trip. Four changes were tried on scratch copies of the arming cell with the same run, at the crossing and at the four corners. None was adopted.
+
+| Attempt | Change | Trip rising at the crossing | At the corners |
+|---|---|---|---|
+| 1 | threshold pair made pfet_01v8_lvt of the signal pair's size | no trip | threshold pair 73 and 31 mV from triode at tt |
+| 2 | as 1, with the loads shortened from 135 to 90 and 70 um | no trip | rising trip 4.1 to 15.5 mV, hysteresis of either sign |
+| 3 | threshold pair pfet_01v8 of 200 and 400 um, in weak inversion | 7.9 and 8.4 mV | 15.4 to 17.1 mV |
+| 4 | hysteresis current steered to vss while unarmed, switches 0.5 um long | 7.0 mV | unchanged |
+
+A fix needs a second stage that keeps its gain at the fast, hot, low-supply crossing; the item stays listed.
+
+## Model
+
+model/channel.va is fitted at each corner by the model bench (notes/model.md). In the signoff run named in the datasheet's results table (`signoff run signoff/baofe.toml`, csa_core extracted, the other blocks from their schematics) its shaper peak agrees with the transistors' at 10, 50 and 100 fC within 0.28 % at tt_1v80_27C, 1.20 % at ss_1v62_85C, 0.79 % at ss_1v62_m20C and 1.37 % at ff_1v98_m20C, against the 3 % of the model_agreement row. Its ENC on 20 pF reads 1331, 1482, 1094 and 1293 e, against 1359, 1536, 1134 and 1282 e from the noise bench. The datasheet lists every parameter at every corner.
+
+The planted fault tests/faults/pole_zero_unit_missing.patch drops one of the four units of Cpz. It fails the gain row (the pulse bench) and moves the zero that the model bench extracts by a quarter. Both faults of baofe.toml were caught in that run (faults: 2 of 2).
+
+The long records run through the model with `make model-records`, which fits the parameters with the model bench at tt_1v80_27C and ss_1v62_85C and then runs measure/records.py on them. Every figure below is from the model, with the parameters of the corner named.
+
+| Record | tt_1v80_27C | ss_1v62_85C | Transistors, for comparison |
+|---|---|---|---|
+| gain over 0 to 100 fC in 1 fC steps | 5.07 mV/fC | 4.83 mV/fC | 5.05 and 4.83 mV/fC (pulse bench, six charges) |
+| INL over 0 to 100 fC in 1 fC steps | 0.78 % | 0.52 % | 0.48 and 0.13 % (pulse bench, six charges) |
+| gain 1 % below its value at 1 fC | at 87.9 fC | at 97.2 fC | |
+| gain 5 % below | at 134.8 fC | at 149.4 fC | the 150 fC run of the model bench is 5.7 % below 10 fC at tt |
+| gain 10 % below | at 166.0 fC | at 184.1 fC | |
+| ENC on 5, 10, 20 and 40 pF | 903, 1022, 1331, 2016 e | 1043, 1161, 1482, 2218 e | 1359 and 1536 e on 20 pF (noise bench) |
+| output noise spectrum on 20 pF | build/records/model_tt_1v80_27C/records/spectrum.csv | the same for ss_1v62_85C | the transistors' .noise of the model bench; both are plotted in the datasheet |
+
+The model's INL is larger than the transistors' because its output limit is one fourth-order law fitted at 150 fC; the compression of the transistor channel starts more abruptly. The gain points beyond 100 fC are the model's alone; the transistor channel is not run there in CI.
 
 ## Records
 

@@ -9,7 +9,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from .figures import ELECTRON_FC, charge_fc, edge_time, enc_electrons, pulse_peak
-from .waves import MeasureError, read_wrdata, reached_end
+from .waves import MeasureError, read_table, read_wrdata, reached_end
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "channel.osdi"
@@ -35,21 +35,7 @@ NO_COMPRESSION_V = 100.0
 
 def read_complex(path, names, min_rows=10):
     """Read complex vectors of an AC wrdata file: frequency, then a real and an imaginary column each."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such AC file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty AC file")
-    header = [name.lower() for name in lines[0]]
-    try:
-        rows = np.array([[float(value) for value in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed value ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < min_rows or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: expected at least {min_rows} rows of {len(header)} values")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: non-finite value")
+    header, rows = read_table(path, min_rows)
     data = {"frequency": rows[:, 0]}
     for name in names:
         index = [i for i, column in enumerate(header) if column == name.lower()]

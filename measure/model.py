@@ -178,7 +178,7 @@ def uniform(t, v, t0, window=SHAPE_WINDOW, step=0.25e-9):
     return grid, np.interp(grid, t, v) - np.interp(t0 - 1e-9, t, v)
 
 
-def shaper_output(block, grid, x):
+def block_output(block, grid, x):
     """Response of a block's transfer to a waveform on a uniform grid that starts at rest."""
     zeros, poles, gain = block.zpk_ns()
     _, y, _ = signal.lsim(signal.ZerosPolesGain(zeros, poles, gain), x, (grid - grid[0]) * 1e9)
@@ -190,7 +190,7 @@ def fit_csa_pulse(t, current, csa, t0, start, tolerance=0.03):
 
     The shape is a least-squares fit; the gain is then set so that the fit has the simulated peak.
     """
-    grid, x = uniform(t, current, t0, CSA_WINDOW)
+    grid, _ = uniform(t, current, t0, CSA_WINDOW)
     x = np.interp(grid, t, current)
     _, y = uniform(t, csa, t0, CSA_WINDOW)
     peak = np.max(y)
@@ -199,7 +199,7 @@ def fit_csa_pulse(t, current, csa, t0, start, tolerance=0.03):
 
     def residual(log_values):
         with np.errstate(all="ignore"):
-            out = shaper_output(Csa(*np.exp(log_values)), grid, x)
+            out = block_output(Csa(*np.exp(log_values)), grid, x)
         if not np.all(np.isfinite(out)):
             return np.full(len(grid), 1e3)
         return (out - y) / peak
@@ -210,7 +210,7 @@ def fit_csa_pulse(t, current, csa, t0, start, tolerance=0.03):
     if rms > tolerance:
         raise MeasureError(f"CSA pulse fit leaves {rms:.3f} of the peak")
     fitted = Csa(*np.exp(result.x))
-    fitted.gain *= peak / np.max(shaper_output(fitted, grid, x))
+    fitted.gain *= peak / np.max(block_output(fitted, grid, x))
     return fitted, rms
 
 
@@ -233,7 +233,7 @@ def fit_shaper_pulse(t, csa, shaper, t0, tau_zero, tau_ac, tolerance=0.03):
 
     def residual(log_values):
         with np.errstate(all="ignore"):
-            out = shaper_output(build(np.exp(log_values)), grid, x)
+            out = block_output(build(np.exp(log_values)), grid, x)
         if not np.all(np.isfinite(out)):
             return np.full(len(grid), 1e3)
         return (out - y) / peak
@@ -242,7 +242,7 @@ def fit_shaper_pulse(t, csa, shaper, t0, tau_zero, tau_ac, tolerance=0.03):
     for tau in np.arange(5e-9, 30e-9, 1e-9):
         for q_amp in (0.5, 0.8):
             start = np.array([1.0, tau, tau, 1 / (2 * np.pi * tau), q_amp])
-            out = shaper_output(build(start), grid, x)
+            out = block_output(build(start), grid, x)
             start[0] = np.dot(out, y) / np.dot(out, out)
             if not start[0] > 0:
                 continue
@@ -256,21 +256,20 @@ def fit_shaper_pulse(t, csa, shaper, t0, tau_zero, tau_ac, tolerance=0.03):
     if rms > tolerance:
         raise MeasureError(f"shaper pulse fit leaves {rms:.3f} of the peak")
     fitted = build(np.exp(result.x))
-    fitted.gain *= peak / np.max(shaper_output(fitted, grid, x))
+    fitted.gain *= peak / np.max(block_output(fitted, grid, x))
     return fitted, rms
 
 
-# noise referred to the input
+# noise
 
 def fit_output_noise(freq, output, transfer, output_pole):
     """Fit the output noise density (V^2/Hz) with the model's sources.
 
     Through transfer (the model's, from charge current to shaper_out): a parallel
     current, and series 1/f and white noise seen through the input capacitance, so
-    densities flat, rising as f and as f^2. At the output itself: a 1/f density and a
-    white one above one pole, from the stages after the cr network. Each point is
-    weighted by its share of the output noise, and the pole is the best of OUTPUT_POLES.
-    Returns the five densities (in that order) and the output pole.
+    densities flat, rising as f and as f^2. Through output_pole (the last rc pole): a
+    1/f density and a white one, from the stages after the cr network. Each point is
+    weighted by its share of the output noise. Returns the five densities in that order.
     """
     inside = _band(freq, NOISE_BAND)
     freq, output, transfer, output_pole = freq[inside], output[inside], transfer[inside], output_pole[inside]
@@ -321,6 +320,7 @@ def series_parallel(fits, c_in, c_f):
     white = (fits[large][2] - fits[small][2]) / span
     if white <= 0:
         raise MeasureError("series white noise does not grow with the strip")
+    # a rest below zero is the fits' scatter, read as no noise after the CSA
     rest = fits[large][2] - white * (large + c_in) ** 2
     scale = (2 * math.pi) ** 2
     e_white = math.sqrt(white / scale)
@@ -627,7 +627,7 @@ def extract(folder):
     # compression of the shaper: its simulated peak against its linear response to the same csa_out
     large = TransistorPulse(folder / f"tran_q{SWING_FC}.dat")
     grid, x = uniform(large.t, large.csa, large.t0)
-    linear = shaper_output(shaper, grid, x)
+    linear = block_output(shaper, grid, x)
     swing = limiter_swing(float(np.max(linear)), large.peak)
 
     parameters = Parameters(

@@ -78,18 +78,18 @@ def test_shaper_pulse_fit_recovers_a_known_shaper():
     after = np.clip(t - t0, 0, None)
     csa = np.where(t > t0, 10e-3 * (1 - np.exp(-after / 5e-9)) * np.exp(-after / CSA.tau_reset), 0.0)
     grid, x = model.uniform(t, csa, t0)
-    shaped = np.interp(t, grid, model.shaper_output(SHAPER, grid, x), left=0.0)
+    shaped = np.interp(t, grid, model.block_output(SHAPER, grid, x), left=0.0)
     fitted, rms = model.fit_shaper_pulse(t, csa, shaped, t0, SHAPER.tau_zero, SHAPER.tau_ac)
     assert rms < 0.005
     assert fitted.gain == pytest.approx(SHAPER.gain, rel=0.03)
-    peak = np.max(model.shaper_output(fitted, grid, x))
-    assert peak == pytest.approx(np.max(model.shaper_output(SHAPER, grid, x)), rel=0.01)
+    peak = np.max(model.block_output(fitted, grid, x))
+    assert peak == pytest.approx(np.max(model.block_output(SHAPER, grid, x)), rel=0.01)
 
 
 def test_shaper_response_and_its_time_form_agree():
     # the zeros, poles and gain in ns must give the same step as the transfer function in s
     grid = np.arange(0, 3e-6, 0.25e-9)
-    step = model.shaper_output(SHAPER, grid, np.ones_like(grid))
+    step = model.block_output(SHAPER, grid, np.ones_like(grid))
     zeros, poles, gain = SHAPER.zpk_ns()
     s = 2j * np.pi * 3e6 * 1e-9
     form = gain * np.prod([s - zero for zero in zeros]) / np.prod([s - pole for pole in poles])
@@ -243,6 +243,6 @@ def test_compiled_model_matches_its_transfer_functions(tmp_path):
 
     _, csa_out, _ = signal.lsim(signal.ZerosPolesGain(zeros, poles, gain), charge, grid * 1e9)
     shaper = Shaper(SHAPER.gain, CSA.tau_reset, SHAPER.tau_cr, SHAPER.tau_ac, SHAPER.tau_rc, SHAPER.f_amp, SHAPER.q_amp)
-    expected = np.max(model.shaper_output(shaper, grid, csa_out))
+    expected = np.max(model.block_output(shaper, grid, csa_out))
     assert peak == pytest.approx(expected, rel=0.005)
     assert peak > 0

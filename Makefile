@@ -61,7 +61,8 @@ clean:
 	rm -rf build
 
 # recorded design runs, outside CI: cpu time of one charge (extracted core and schematic), headroom,
-# noise shares, arming trip points over mismatch and the cfd offset run
+# noise shares, arming trip points over mismatch and at the fast, hot, low-supply crossing, and the
+# cfd offset run
 records: venv gds
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C --out build/records/charge_time | tail -n 1
 	@grep "Total analysis time" build/records/charge_time/spec/charge_time/ss_1v62_m20C/run.log
@@ -72,6 +73,7 @@ records: venv gds
 	$(RUN) signoff sim runs/runs.toml noise_shares --corner tt_1v80_27C --out build/records/noise_shares | head -n 1
 	@cat build/records/noise_shares/spec/noise_shares/tt_1v80_27C/post.log
 	$(RUN) signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C --out build/records/arming_trip | grep -v '^Not a sign-off'
+	$(RUN) signoff sim runs/runs.toml arming_trip --schematic --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --out build/records/arming_trip_hot | grep -v '^Not a sign-off'
 	$(RUN) signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C --out build/records/cfd_offset | grep -v '^Not a sign-off'
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
@@ -96,7 +98,7 @@ model-records: venv gds model
 	done
 
 # plots and results tables of the datasheet and README, from the last signoff run and the model's
-# records; RUN names that run in the tables
+# records; RUN_NAME names that run in the tables
 datasheet: venv plots
 	@test -n "$(RUN_NAME)" || { echo "make datasheet RUN_NAME='the signoff run'"; exit 1; }
 	$(RUN) python3 doc/datasheet.py --run "$(RUN_NAME)"

@@ -24,15 +24,13 @@ xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=135
 xhyst_sw sum_n armed_b hyst_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * second stage
-* the mirror is short for a low gate level: at ff, 1.62 V, 85 C a 3 um by 3 um mirror left the lvt pair
-* 85 mV across, so the stage lost its gain and the trip fell to 6.6 mV; a 12 um by 3 um one slowed arm by about 7 ns
 xcmp_p cmp_x sum_p tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcmp_n cmp_y sum_n tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * output stage at the mirror's current density, so it trips where the pair balances
-xcs armed cmp_y vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xcs armed cmp_y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xinv_n armed_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xinv_p armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 

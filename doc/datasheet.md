@@ -158,6 +158,6 @@ Records from the model (`make model-records`, which fits the parameters again wi
 - The channel has no logic, so no logic bench, reset test or digital flow runs.
 - Only csa_core is drawn. The other blocks are judged from their schematics with estimated wire loads, and extraction gives capacitance only.
 - ENC misses its row at ss_1v62_85C by 36 e, after the attempts recorded in the design notes; the stretch rows for ENC are missed at every corner.
-- The crossings of the specification's ranges outside the four corners are run once, outside CI; peaking misses at the two passives-against-transistors crossings, and at ff, 1.62 V, 85 C a 1.5 fC pulse fires (design notes, section Crossings).
+- The crossings of the specification's ranges outside the four corners are run once, outside CI. Peaking misses at the two passives-against-transistors crossings (37.98 and 63.38 ns), which the plan expected, and at ff, 1.62 V, 85 C a 1.5 fC pulse fires because the arming threshold falls to 6.6 mV; both stand in `signoff/pending` (design notes, section Crossings).
 - The model is linear apart from its output limit. The transistor channel's gain at ff_1v98_m20C falls by about 4 % from 2 to 100 fC, which the model reads as part of its fit at 25 fC.
 - The peaking time is fixed; a programmable peaking time is not built.

@@ -67,9 +67,11 @@ The review's run with a 3 mV source in series with one CFD input is `signoff sim
 | ff, res and cap high, 1.98 V, -20 C | met | 4.92 | 0.26 | 53.8 to 55.5 | 95.5 | 69.0 | 1.04 |
 | ff, res and cap high, 1.98 V, 85 C | met | 4.34 | 0.49 | **62.3 to 63.4** | 93.9 | 70.5 | 1.12 |
 
-Two of the misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. They are listed. The third is new: at ff, 1.62 V, 85 C the arming comparator arms on a 1.5 fC pulse of 6.8 mV, so its threshold has fallen under half its 15 mV setting. The threshold is set by the ratio of the threshold pair's gm (pfet_01v8) to the signal pair's (pfet_01v8_lvt), which moves at the fast, hot, low-supply crossing. It is listed, not mended in this revision. The pole capacitor spread of 2.01 % at ss with res and cap low at 85 C is at a corner where its row does not apply.
+Two of the misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. They are listed. The third is new: at ff, 1.62 V, 85 C the arming comparator arms on a 1.5 fC pulse of 6.8 mV. It is listed, with the attempts below.
 
-The arming comparator's trip points at that crossing come from runs/arming_trip.sp (`signoff sim runs/runs.toml arming_trip --schematic --corner ff_1v98_m20C --at vdd=1.62 --at temp=85`): 6.6 mV rising and 12.2 mV falling for a 15 mV thr, against 15.0 and 11.1 mV at tt_1v80_27C. At rest the first stage's outputs sit 33 mV apart there (42 mV at tt) and the second stage's outputs only 25 mV apart (166 mV at tt), so the second stage's gain collapses at the fast, hot, low-supply crossing and its balance sets the trip. Four changes were tried on scratch copies of the arming cell with the same run, at the crossing and at the four corners. None was adopted.
+The pole capacitor spread of 2.01 % at ss with res and cap low at 85 C is at a corner where its row does not apply.
+
+The arming comparator's trip points at that crossing come from runs/arming_trip.sp (`signoff sim runs/runs.toml arming_trip --schematic --corner ff_1v98_m20C --at vdd=1.62 --at temp=85`, in `make records`): 6.6 mV rising and 12.2 mV falling for a 15 mV thr, against 15.0 and 11.1 mV at tt_1v80_27C. At rest the second stage's outputs sit only 25 mV apart there (166 mV at tt), because its 3 um by 3 um nfet mirror needs 0.67 V of gate and leaves the lvt pair 85 mV from source to drain. Seven changes were tried on scratch copies of the arming cell, at the crossing and at the four corners. None was adopted.
 
 | Attempt | Change | Trip rising at the crossing | At the corners |
 |---|---|---|---|
@@ -77,8 +79,11 @@ The arming comparator's trip points at that crossing come from runs/arming_trip.
 | 2 | as 1, with the loads shortened from 135 to 90 and 70 um | no trip | rising trip 4.1 to 15.5 mV, hysteresis of either sign |
 | 3 | threshold pair pfet_01v8 of 200 and 400 um, in weak inversion | 7.9 and 8.4 mV | 15.4 to 17.1 mV |
 | 4 | hysteresis current steered to vss while unarmed, switches 0.5 um long | 7.0 mV | unchanged |
+| 5 | second-stage mirror 12 um by 3 um, output stage 6 um by 3 um | 14.0 mV | 14.7 to 16.4 mV, but out 6.5 ns later at 10 fC and walk 7.0 ns at tt |
+| 6 | second-stage mirror 6 um by 1.5 um (the old area), output stage 3 um by 1.5 um | 12.9 mV | 14.3 to 16.1 mV, walk 0.54 ns at tt, one pulse at every crossing; but ENC at ss_1v62_85C 1588 e against 1536 e (full signoff run of commit f9e1283, csa_core extracted) |
+| 7 | second-stage mirror 3 um by 0.75 um, output stage 1.5 um by 0.75 um | 13.3 mV | 14.2 to 16.0 mV and ENC unchanged, but the rising trip over 16 samples spreads with sigma 2.94 mV (11.3 to 21.9 mV) against 1.13 mV |
 
-A fix needs a second stage that keeps its gain at the fast, hot, low-supply crossing; the item stays listed.
+In attempt 6 only the arming cell's own nodes moved at the operating point, so the comparator's noise reaches shaper_out once its second stage keeps its gain; a binding row that already misses got worse, so it was reverted. The item stays listed.
 
 ## Model
 

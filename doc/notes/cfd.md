@@ -126,6 +126,22 @@ The first cut drew 179 uA in the two cells against the 90 uA now allowed. Every 
 
 With a 120 um2 lvt signal pair, a 24 um2 lvt second stage and a 2 um2 lvt mirror, the rising trip point spread from 9.0 to 20.0 mV over 16 samples (sigma 2.75 mV), so a 1.5 fC pulse (7.5 mV) could arm. The second stage and its mirror took about as much as the signal pair, behind a first stage gain of only 2.4. The signal pair is now 250 um2, the threshold pair 150 um2, the mirror a 9 um2 standard nfet and the second stage 40 um2, and the spread is sigma 1.13 mV (runs/arming_trip.sp). The larger devices made arm late (0.2 ns ahead of fire at 10 fC), so the first-stage tails were raised from 6 to 8 uA with loads cut to match, and the second stage from 4 to 6 uA. The CFD's latch tail went from 7.5 to 5 uA and its reference from 2 to 1 uA to pay for it.
 
+### The arming threshold falls at the fast, hot, low-supply crossing
+
+At ff, 1.62 V, 85 C the comparator arms at 6.6 mV rising for a 15 mV thr, so a 1.5 fC pulse fires out (`make crossings`). The 3 um by 3 um mirror of the second stage needs 0.67 V of gate there, which leaves the lvt pair 85 mV from source to drain and out of saturation, so the second stage loses its gain (its outputs 25 mV apart at rest, against 166 mV at tt) and its own balance sets the trip. Seven changes were tried; none is adopted, and the crossing stays listed.
+
+| Change | Trip rising at the crossing | Why not adopted |
+|---|---|---|
+| lvt threshold pair of the signal pair's size | no trip | the pair sits 31 to 73 mV from triode at tt |
+| the same with loads of 90 and 70 um | no trip | rising trip 4.1 to 15.5 mV over the corners |
+| standard threshold pair of 200 and 400 um, in weak inversion | 7.9 and 8.4 mV | still fires at 1.5 fC |
+| hysteresis current steered to vss while unarmed | 7.0 mV | still fires at 1.5 fC |
+| mirror 12 um by 3 um, output stage 6 um by 3 um | 14.0 mV | arm 6.5 ns later at 10 fC, walk 7.0 ns at tt |
+| mirror 6 um by 1.5 um, output stage 3 um by 1.5 um | 12.9 mV | ENC at ss_1v62_85C rose from 1536 to 1588 e in a full signoff run; only the arming cell's nodes moved, so the comparator's own noise reaches shaper_out once its second stage keeps its gain |
+| mirror 3 um by 0.75 um, output stage 1.5 um by 0.75 um | 13.3 mV | ENC unchanged (1536 e), but the rising trip spreads over 16 samples with sigma 2.94 mV (11.3 to 21.9 mV), against 1.13 mV now |
+
+The trip points come from runs/arming_trip.sp on scratch copies of the cell, walk and ENC from `signoff sim` on scratch configurations, all schematic except the ENC, which has csa_core extracted. A fix needs a second stage that keeps its headroom at the crossing without a short mirror, and a look at how the comparator's noise reaches shaper_out.
+
 ### The trip deck ran into the stuck timer
 
 A 40 us triangle read a falling trip of 20 mV, above the rising one, because the stuck timer had dropped arm on the way up. The falling trip is now taken on a short ramp down from 25 mV. runs/arming_trip.sp, tt_1v80_27C, schematic.

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, fields
@@ -444,91 +445,29 @@ class Parameters:
         ]
 
 
-# simulation decks
+# simulation decks, kept as plain ngspice under model/ with @name@ fields for paths and charges
 
-TRANSISTOR_DECK = """model bench of the baofe channel: block responses, noise and pulses
-.include {header}
-.include {netlist}
-.include {fixture}
+DECKS = ROOT / "model"
+FIELD = re.compile(r"@(\w+)@")
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
-* noise runs first, because a save list starves them
-noise v(shaper_out) vinj dec 20 10 10g
-setplot noise1
-wrdata noise_c20.dat onoise_spectrum
-alter cstrip 10p
-noise v(shaper_out) vinj dec 20 10 10g
-setplot noise3
-wrdata noise_c10.dat onoise_spectrum
+def deck_text(name, **values):
+    """A deck of model/ with every @field@ filled; a field left empty or a value with no field fails."""
+    path = DECKS / name
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such deck")
+    text = path.read_text()
+    fields = set(FIELD.findall(text))
+    if fields != set(values):
+        raise MeasureError(f"{path}: fields {sorted(fields)}, values given for {sorted(values)}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
 
-save v(xdut.csa_out) v(shaper_out) i(vinj)
-ac dec 20 100 1g
-wrdata ac_c10.dat v(xdut.csa_out) v(shaper_out) i(vinj)
-alter cstrip 20p
-ac dec 20 100 1g
-wrdata ac_c20.dat v(xdut.csa_out) v(shaper_out) i(vinj)
 
-save v(edge) i(vinj) v(xdut.csa_out) v(shaper_out)
-alterparam amp = 0.1
-reset
-tran 0.5n 400n 0 0.5n
-meas tran cal_q integ i(vinj) from=0 to=400n
-let cinj = cal_q/0.1
-set cinj_f = $&cinj
-
-foreach q {charges}
-  let a = $q*1e-15/$cinj_f
-  alterparam amp = $&a
-  reset
-  tran 0.5n 2u 0 0.5n
-  wrdata tran_q{{$q}}.dat v(edge) i(vinj) v(xdut.csa_out) v(shaper_out)
-end
-.endc
-.end
-"""
-
-MODEL_DECK = """model of the baofe channel against one transistor pulse
-.control
-pre_osdi {osdi}
-.endc
-{model}
-n1 in shaper_out baofe
-iin in 0 pwl(
-{pwl}
-+ )
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 0.1n {stop} 0 0.1n
-wrdata {output} v(shaper_out)
-.endc
-.end
-"""
-
-NOISE_DECK = """noise of the baofe channel model
-.control
-pre_osdi {osdi}
-.endc
-{model}
-n1 in shaper_out baofe
-iin in 0 dc 0 ac 1
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-noise v(shaper_out) iin dec 20 10 10g
-setplot noise1
-wrdata {output} onoise_spectrum
-.endc
-.end
-"""
+def write_card(parameters, folder, name, c_det=None):
+    """The model card of a parameter set, as a file that a deck includes."""
+    path = Path(folder) / f"{name}_card.spice"
+    path.write_text(parameters.model_line(c_det) + "\n")
+    return path
 
 
 def run_ngspice(deck, folder, name, outputs):
@@ -549,8 +488,12 @@ def run_ngspice(deck, folder, name, outputs):
         raise MeasureError(f"{path} wrote no {missing} (see {log})")
 
 
-def pwl_lines(t, current):
-    return "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in zip(t, current))
+def write_injection(t, current, folder, name):
+    """An injection current as a PWL source line of its own file, which a deck includes."""
+    path = Path(folder) / f"{name}_injection.spice"
+    points = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in zip(t, current))
+    path.write_text(f"iin in 0 pwl(\n{points}\n+ )\n")
+    return path
 
 
 class TransistorPulse:
@@ -567,23 +510,33 @@ class TransistorPulse:
         self.peak, self.peaking, self.baseline = pulse_peak(self.t, self.shaper, self.t0)
 
 
-def model_pulse(parameters, pulse, folder, name):
-    """Run the Verilog-A model on the transistor run's own injection current; return its peak."""
+def run_model(parameters, t, current, folder, name, c_det=None):
+    """The model's shaper_out for an injection current; fails unless it runs to STOP."""
     output = f"{name}.dat"
-    deck = MODEL_DECK.format(
-        osdi=OSDI, model=parameters.model_line(), pwl=pwl_lines(pulse.t, pulse.current), stop=f"{STOP:g}", output=output
+    deck = deck_text(
+        "pulse.sp",
+        osdi=OSDI,
+        card=write_card(parameters, folder, name, c_det),
+        injection=write_injection(t, current, folder, name),
+        output=output,
     )
     run_ngspice(deck, folder, name, [output])
     data = read_wrdata(Path(folder) / output, ["v(shaper_out)"])
     if not reached_end(data["scale"], STOP):
         raise MeasureError(f"{name}: the model's transient stopped short")
-    peak, peaking, _ = pulse_peak(data["scale"], data["v(shaper_out)"], pulse.t0)
+    return data["scale"], data["v(shaper_out)"]
+
+
+def model_pulse(parameters, pulse, folder, name):
+    """Run the Verilog-A model on the transistor run's own injection current; return its peak."""
+    t, shaper = run_model(parameters, pulse.t, pulse.current, folder, name)
+    peak, peaking, _ = pulse_peak(t, shaper, pulse.t0)
     return peak, peaking
 
 
 def model_noise(parameters, folder, name, c_det=None):
     output = f"{name}.dat"
-    deck = NOISE_DECK.format(osdi=OSDI, model=parameters.model_line(c_det), output=output)
+    deck = deck_text("noise.sp", osdi=OSDI, card=write_card(parameters, folder, name, c_det), output=output)
     run_ngspice(deck, folder, name, [output])
     spectrum = read_wrdata(Path(folder) / output, ["onoise_spectrum"])
     return spectrum["scale"], spectrum["onoise_spectrum"]
@@ -682,13 +635,8 @@ def model_enc(parameters, folder, c_det=None, name="model"):
     t0 = 100e-9
     t = np.array([0.0, t0, t0 + 0.5e-9, t0 + 1e-9, STOP])
     current = np.array([0.0, 0.0, 2e-6, 0.0, 0.0])
-    output = f"{name}_q1.dat"
-    deck = MODEL_DECK.format(
-        osdi=OSDI, model=parameters.model_line(c_det), pwl=pwl_lines(t, current), stop=f"{STOP:g}", output=output
-    )
-    run_ngspice(deck, folder, f"{name}_q1", [output])
-    data = read_wrdata(Path(folder) / output, ["v(shaper_out)"])
-    peak, peaking, _ = pulse_peak(data["scale"], data["v(shaper_out)"], t0)
+    grid, shaper = run_model(parameters, t, current, folder, f"{name}_q1", c_det)
+    peak, peaking, _ = pulse_peak(grid, shaper, t0)
     electrons = charge_fc(t, current) / ELECTRON_FC
     return enc_electrons(freq, density, peak / electrons), peak / charge_fc(t, current), peaking
 
@@ -702,7 +650,7 @@ def bench(folder, header, netlist):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI}: the compiled model is missing (make model)")
     charges = " ".join(str(charge) for charge in TRANSISTOR_FC)
-    deck = TRANSISTOR_DECK.format(header=header, netlist=netlist, fixture=ROOT / "benches" / "fixture.spice", charges=charges)
+    deck = deck_text("transistors.sp", header=header, netlist=netlist, fixture=ROOT / "benches" / "fixture.spice", charges=charges)
     outputs = [f"{kind}_c{strip}.dat" for kind in ("ac", "noise") for strip in STRIPS_PF]
     outputs += [f"tran_q{charge}.dat" for charge in TRANSISTOR_FC]
     run_ngspice(deck, folder, "transistors", outputs)

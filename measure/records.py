@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import line_fit
-from .model import OSDI, STOP, Parameters, format_lines, model_enc, model_noise, run_ngspice
+from .model import OSDI, Parameters, deck_text, format_lines, model_enc, model_noise, run_ngspice, write_card
 from .waves import MeasureError
 
 LINEARITY_FC = 100
@@ -14,32 +14,6 @@ SWEEP_FC = 300
 GAIN_FALLS_PCT = (1, 5, 10)
 STRIPS_PF = (5, 10, 15, 20, 25, 30, 35, 40)
 
-SWEEP_DECK = """charge sweep of the baofe channel model
-.control
-pre_osdi {osdi}
-.endc
-{model}
-.param amp=0
-n1 in shaper_out baofe
-* a 1 ns triangle of current; its charge is amp times 0.5 ns
-iin in 0 pwl(0 0 100n 0 100.5n {{amp}} 101n 0)
-
-.control
-set num_threads=1
-tran 0.1n 100n 0 0.1n
-meas tran rest avg v(shaper_out) from=50n to=100n
-echo "rest $&rest"
-foreach q {charges}
-  let a = $q * 1e-15 / 0.5e-9
-  alterparam amp = $&a
-  reset
-  tran 0.1n {stop} 0 0.1n
-  meas tran top max v(shaper_out) from=100n to={stop}
-  echo "peak $q $&top"
-end
-.endc
-.end
-"""
 
 PEAK = re.compile(r"^peak (\S+) (\S+)$")
 REST = re.compile(r"^rest (\S+)$")
@@ -88,7 +62,7 @@ def gain_falls(charges, peaks, falls=GAIN_FALLS_PCT):
 
 def linearity(parameters, folder, top=SWEEP_FC):
     charges = " ".join(str(charge) for charge in range(top + 1))
-    deck = SWEEP_DECK.format(osdi=OSDI, model=parameters.model_line(), charges=charges, stop=f"{STOP / 2:g}")
+    deck = deck_text("sweep.sp", osdi=OSDI, card=write_card(parameters, folder, "linearity"), charges=charges)
     run_ngspice(deck, folder, "linearity", [])
     charges, peaks = parse_sweep((Path(folder) / "linearity.log").read_text(), top)
     inside = charges <= LINEARITY_FC

@@ -226,12 +226,8 @@ def test_compiled_model_matches_its_transfer_functions(tmp_path):
     t0 = 100e-9
     t = np.array([0.0, t0, t0 + 0.5e-9, t0 + 1e-9, model.STOP])
     current = np.array([0.0, 0.0, 20e-6, 0.0, 0.0])
-    deck = model.MODEL_DECK.format(
-        osdi=model.OSDI, model=parameters().model_line(), pwl=model.pwl_lines(t, current), stop="2e-06", output="out.dat"
-    )
-    model.run_ngspice(deck, tmp_path, "pulse", ["out.dat"])
-    data = model.read_wrdata(tmp_path / "out.dat", ["v(shaper_out)"])
-    peak, _, base = model.pulse_peak(data["scale"], data["v(shaper_out)"], t0)
+    grid_out, shaper_out = model.run_model(parameters(), t, current, tmp_path, "pulse")
+    peak, _, base = model.pulse_peak(grid_out, shaper_out, t0)
     assert base == pytest.approx(0.5, abs=1e-6)
 
     grid = np.arange(0, model.STOP, 0.1e-9)
@@ -246,3 +242,39 @@ def test_compiled_model_matches_its_transfer_functions(tmp_path):
     expected = np.max(model.block_output(shaper, grid, csa_out))
     assert peak == pytest.approx(expected, rel=0.005)
     assert peak > 0
+
+
+# decks of model/
+
+def test_deck_fields_filled():
+    text = model.deck_text("noise.sp", osdi="/x/channel.osdi", card="/x/card.spice", output="out.dat")
+    assert "pre_osdi /x/channel.osdi" in text
+    assert ".include /x/card.spice" in text
+    assert "wrdata out.dat onoise_spectrum" in text
+    assert "@" not in text
+
+
+def test_deck_field_left_empty_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        model.deck_text("noise.sp", osdi="/x/channel.osdi", output="out.dat")
+
+
+def test_deck_value_without_field_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        model.deck_text("noise.sp", osdi="a", card="b", output="c", stop="2u")
+
+
+def test_missing_deck_fails():
+    with pytest.raises(MeasureError, match="no such deck"):
+        model.deck_text("absent.sp")
+
+
+def test_every_deck_names_its_fields():
+    expected = {
+        "transistors.sp": {"header", "netlist", "fixture", "charges"},
+        "pulse.sp": {"osdi", "card", "injection", "output"},
+        "noise.sp": {"osdi", "card", "output"},
+        "sweep.sp": {"osdi", "card", "charges"},
+    }
+    for name, fields in expected.items():
+        assert set(model.FIELD.findall((model.DECKS / name).read_text())) == fields, name

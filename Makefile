@@ -54,8 +54,12 @@ pending:
 
 test: unit signoff pending
 
+# a first look at the channel: function, gain, inl and peaking at one corner, and a picture of
+# shaper_out and out at 10 and 100 fc
 sim: venv gds
-	$(RUN) signoff sim signoff/baofe.toml channel --corner $(CORNER)
+	@$(RUN) signoff sim signoff/baofe.toml channel pulse --corner $(CORNER) --samples 0 --out build/sim -j 2 \
+	  > build/sim.log; status=$$?; grep -E '^(channel|pulse) |^row (function|gain|inl|peaking)' build/sim.log; exit $$status
+	$(RUN) python3 -m measure.view build/sim $(CORNER) build/sim/channel_$(CORNER).png
 
 clean:
 	rm -rf build

@@ -56,7 +56,7 @@ The crossings of the specification's ranges (`make crossings`), the recorded run
 
 The project needs ngspice 45, OpenVAF, the SKY130A kit under `$PDK_ROOT`, Python 3 with venv, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and `signoff`, the project's sign-off command. The Python packages (numpy, scipy, matplotlib, pytest) are installed into build/venv from requirements.txt. Only a final line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-Simulate the channel at the typical corner:
+Simulate the channel at the typical corner (or at another with `CORNER=ss_1v62_85C`). It runs the channel and pulse benches without mismatch, prints the function, gain, INL and peaking with their rows, and draws shaper_out and out at 10 and 100 fC into build/sim/channel_tt_1v80_27C.png:
 
     make sim
 
@@ -71,7 +71,7 @@ Recorded runs outside CI: `make records` (CPU time of one charge, headroom, nois
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and `channel`, which only wires them |
-| model/ | the Verilog-A model of the channel's gain, shaping and noise |
+| model/ | the Verilog-A model of the channel's gain, shaping and noise, and the model bench's ngspice decks |
 | layout/ | the klayout.db script that draws csa_core |
 | benches/ | ngspice decks that signoff runs, and the shared fixture of strip, injection and loads |
 | measure/ | measurements of the benches (Python, run as signoff post scripts), the model bench and the model's records |

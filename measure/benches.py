@@ -211,19 +211,24 @@ def leakage(folder, vdd):
 
 
 def overload(folder, vdd):
-    """A 10 fC hit at edge2, after a large hit at edge: exactly one clean pulse after edge2."""
+    """A large hit at edge, then a 10 fC hit at edge2: one pulse for each.
+
+    overload_first_pulses counts out's pulses between the two hits, and reads -1
+    where the run stopped short or out was already high at the first hit.
+    """
     columns = COLUMNS + ["v(edge2)"]
     run = Run(Path(folder) / "overload.dat", vdd, stop=OVERLOAD_STOP, columns=columns)
     if not run.complete:
-        return [("overload_pulses", -1), ("overload_ok", 0)]
+        return [("overload_first_pulses", -1), ("overload_pulses", -1), ("overload_ok", 0)]
     t2 = edge_time(run.t, run.data["v(edge2)"])
     if t2 <= run.t0:
         raise MeasureError("second hit of the overload bench comes before the first")
     edges = run.edges + run.t0
+    first = int(np.count_nonzero((edges > run.t0) & (edges <= t2))) if run.out_at_edge < 0.3 * vdd else -1
     late = edges[edges > t2]
     low_before = float(np.interp(t2, run.t, run.out)) < 0.3 * vdd
     ok = len(late) == 1 and low_before
-    lines = [("overload_first_pulses", int(np.count_nonzero(edges <= t2))), ("overload_pulses", len(late))]
+    lines = [("overload_first_pulses", first), ("overload_pulses", len(late))]
     if ok:
         lines.append(("overload_delay_ns", (late[0] - t2) * 1e9))
     return lines + [("overload_ok", int(ok))]

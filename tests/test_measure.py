@@ -207,6 +207,8 @@ def test_walk_arm_lead(name, tmp_path):
         "overload_good",
         "overload_missed",
         "overload_stuck_high",
+        "overload_first_double",
+        "overload_high_at_hit",
         "polarity_quiet",
         "polarity_fires_on_rebound",
         "startup_good",
@@ -230,6 +232,16 @@ def test_polarity_of_a_negative_charge_fails(tmp_path):
 def test_detector_bench_without_files_fails(bench, tmp_path):
     with pytest.raises(MeasureError):
         benches.BENCHES[bench](tmp_path, 1.8)
+
+
+def test_overload_cut_short_fails(tmp_path):
+    synth.make(CASES / "overload_good.json", tmp_path)
+    path = tmp_path / "overload.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]))
+    figures = dict(benches.overload(tmp_path, 1.8))
+    assert figures["overload_first_pulses"] == -1
+    assert figures["overload_ok"] == 0
 
 
 def test_startup_cut_short_fails(tmp_path):

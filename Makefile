@@ -65,8 +65,8 @@ clean:
 	rm -rf build
 
 # recorded design runs, outside CI: cpu time of one charge (extracted core and schematic), headroom,
-# noise shares, arming trip points over mismatch and at the fast, hot, low-supply crossing, and the
-# cfd offset run
+# noise shares by budget group at tt and ss_1v62_85C, arming trip points over mismatch and at the
+# fast, hot, low-supply crossing, and the cfd offset run
 records: venv gds
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C --out build/records/charge_time | tail -n 1
 	@grep "Total analysis time" build/records/charge_time/spec/charge_time/ss_1v62_m20C/run.log
@@ -74,8 +74,10 @@ records: venv gds
 	@grep "Total analysis time" build/records/charge_time_schematic/spec/charge_time/ss_1v62_m20C/run.log
 	$(RUN) signoff sim runs/runs.toml headroom --corner ss_1v62_m20C --schematic --out build/records/headroom_cold | head -n 1
 	$(RUN) signoff sim runs/runs.toml headroom --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --schematic --out build/records/headroom_hot | head -n 1
-	$(RUN) signoff sim runs/runs.toml noise_shares --corner tt_1v80_27C --out build/records/noise_shares | head -n 1
-	@cat build/records/noise_shares/spec/noise_shares/tt_1v80_27C/post.log
+	@for corner in tt_1v80_27C ss_1v62_85C; do \
+	  $(RUN) signoff sim runs/runs.toml noise_shares --corner $$corner --out build/records/noise_shares_$$corner | head -n 1 \
+	    && cat build/records/noise_shares_$$corner/spec/noise_shares/$$corner/post.log || exit 1; \
+	done
 	$(RUN) signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C --out build/records/arming_trip | grep -v '^Not a sign-off'
 	$(RUN) signoff sim runs/runs.toml arming_trip --schematic --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --out build/records/arming_trip_hot | grep -v '^Not a sign-off'
 	$(RUN) signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C --out build/records/cfd_offset | grep -v '^Not a sign-off'

@@ -7,7 +7,7 @@ set num_threads=1
 * label:instance below xdut; the shaper and arming names follow those cells
 set devices = ( m1:xcore.xm1.msky130_fd_pr__pfet_01v8
 + sink:xcsa.xmsk.msky130_fd_pr__nfet_01v8
-+ cascode:xcsa.xmcas.msky130_fd_pr__nfet_01v8
++ cascode:xcsa.xmcas.msky130_fd_pr__nfet_01v8_lvt
 + load:xcsa.xmld.msky130_fd_pr__pfet_01v8
 + load_cascode:xcsa.xmlc.msky130_fd_pr__pfet_01v8
 + follower:xcsa.xmls.msky130_fd_pr__nfet_03v3_nvt

@@ -14,17 +14,19 @@ xnarm ib_arm iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 as=4.64 ad=4.64 ps=32
 xnp pref iref vss vss sky130_fd_pr__nfet_01v8 w=4.64 l=8 as=1.346 ad=1.346 ps=9.86 pd=9.86
 xpp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
-* cascode gate, built as the csa's, so that the replica's drain sits at the fold level
+* cascode gate, built as the csa's. xncd is wider than the csa's diode, so that the
+* replica's drain sits 40 to 60 mV below the fold, as it did with the earlier generator, and
+* vcr keeps the offset from the input that sets mf's reset at each corner.
 xpcb ncb pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xncd ncb ncb ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrnc ncr vss vss sky130_fd_pr__res_high_po_0p35 l=250
+xncd ncb ncb ncr vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=2 as=0.261 ad=0.261 ps=2.38 pd=2.38
+xrnc ncr vss vss sky130_fd_pr__res_high_po_0p35 l=157.2
 
 * replica of the input transistor at its current density (0.2825 uA/um, 10 um fingers) in
 * a small folded cascode whose output drives its own gate. its drain then sits at the fold
 * level as m1's does, so drain-induced barrier lowering no longer offsets vcr from the input.
 xprep rd vrep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
 xnrs rd iref vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=8 as=3.828 ad=3.828 ps=26.98 pd=26.98
-xnrc vrep ncb rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnrc vrep ncb rd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 as=1.74 ad=3.48 ps=13.74 pd=27.48
 xprl vrep pref vdd vdd sky130_fd_pr__pfet_01v8 w=3.45 l=1 as=1 ad=1 ps=7.48 pd=7.48
 xccr vrep vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

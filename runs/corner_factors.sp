@@ -12,9 +12,9 @@ xm m 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 vm2 m2 0 dc 0 ac 1
 xm2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* thin-oxide pole capacitor at its rest level
+* native pole capacitor at its rest level
 vn n 0 dc 1.2 ac 1
-xn 0 n 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=2 as=3.48 ad=3.48 ps=27.48 pd=27.48
+xn 0 n 0 0 sky130_fd_pr__nfet_03v3_nvt w=260 l=0.9 nf=4 as=18.85 ad=18.85 ps=130.58 pd=130.58
 
 .control
 set num_threads=1

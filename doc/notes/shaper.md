@@ -41,6 +41,8 @@ Figures are from `signoff sim signoff/baofe.toml BENCH --corner CORNER --samples
 
 The channel draws 2.33 mW at tt_1v80_27C (power bench), against 2.36 mW before this revision. At every corner the polarity bench gives no pulse for a positive 100 fC hit, the start-up bench is met with out quiet from 50 us, the overload bench fires once for the 10 fC hit after 1 pC (the 1 pC hit itself still fires twice, as before), the leakage bench fires once with the 10 fC gain within -1.7 to +2.0 %, and the channel bench is met. Walk is 0.73 to 1.00 ns with arm 10.8 to 16.1 ns ahead of out at 10 fC. The model bench agrees within 0.46 % at tt_1v80_27C and 0.74 % at ss_1v62_85C.
 
+Over 16 mismatch samples at tt_1v80_27C (`--samples 16`, build/shaper_fin_mc_pulse, _channel and _walk) INL is 0.11 to 0.31 %, the channel bench is met in every sample, walk is 0.02 to 2.03 ns and arm leads out by 11.2 to 15.3 ns at 10 fC.
+
 At ss_1v62_85C the output noise divides as follows (runs/noise_shares.sp, build/shaper_fin_ns, csa_core extracted), in e rms of the 1418 e total: csa_core 950, the rest of the CSA 715, CR amplifier 339, R1 305, the stages after the CR network 599, bias 155, Mpz 72, the rest 40. Before this revision the shaper's three rows were 502, 468 and 741 e.
 
 Headroom was read from a scratch transient of a 100 fC pulse that records Vds minus Vdsat of every amplifier device (scratch/hr.sp, not kept). At ss_1v62_m20C the smallest margins are the first follower's tail (67 mV at the peak) and xa0s (0.21 V at the peak). At ff, 1.62 V, 85 C every follower device and xa0s keep 0.17 V or more. The output stage's mirror output (xaoo) is 80 mV into triode at rest there, as it was before this revision (89 mV).

@@ -12,76 +12,132 @@ The charge amplifier is split in two cells. csa_core holds the input device M1 (
 
 ## Operation
 
-M1 carries the difference between the fold sink (about 600 uA at tt) and the PMOS load (58 uA). The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls about 0.16 V below csa_out at tt (0.18 V at ss_1v62_m20C, 0.10 V at ff, 1.62 V, 85 C), so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level.
+M1 carries the difference between the fold sink (631 uA at tt) and the PMOS load (53 uA), 578 uA at tt and 552 uA at ss_1v62_85C. The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls below csa_out, so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level. The follower runs at low density (W = 16 um, 1.1 uA), so csa_out rests only 77 mV above the input at tt, 101 mV at ss, 1.62 V, -20 C and 0 mV at ff, 1.62 V, 85 C. The low rest level gives the load and its cascode the room they need at the fast, hot, low-supply crossing.
 
 Mf (pfet_01v8_lvt, W = 20 um, L = 5 um, own well at csa_ls) has its gate at vgf. vgf is set by a replica of four Mf units whose source sits at a copy of vcr, not at csa_ls. Charge stored on Cf raises csa_ls and with it the source of Mf, while vgf stays put, so Mf's conductance grows with the stored charge instead of saturating. The copy of vcr is made by two lvt devices at equal current density, one with its gate at vcr and one diode-connected, so that vcr itself carries no DC current. The gate of the first is fed from vcr through 0.93 MOhm of poly with 0.85 pF to vdd, so that the copy's own noise stays off vcr. The shaper's Mpz is an exact copy of Mf on the same vgf and csa_ls.
 
-vcr comes from a replica of M1 at its current density (20 um, 5.99 uA) in a small folded cascode whose output drives its own gate. Its drain then sits near the fold level, as M1's does. The replica's output reaches vcr through 51 kOhm into 27 pF of pfet capacitance (eight 20 um by 20 um units), a pole near 110 kHz.
+vcr comes from a replica of M1 at its current density (20 um, 5.99 uA) in a small folded cascode whose output drives its own gate. The replica's output reaches vcr through 51 kOhm into 27 pF of pfet capacitance (eight 20 um by 20 um units), a pole near 110 kHz.
+
+## Bias generators
+
+Each level in the stack is set by a copy of the device whose headroom it guards, so the margins follow the corner instead of a resistor.
+
+| Line | Generator | What it holds |
+|---|---|---|
+| vbn (sink gate) | 5 uA from vbp into a 4.5 um by 2 um nfet diode over a copy of the sink's degeneration, filtered by 80 um of poly into a 240 um by 10 um nfet | sink current at 129 times the reference, 0.47 V across the degeneration at tt |
+| vcn (NMOS cascode gate) | 2.8 uA from vbp into a dense nfet_01v8_lvt diode (0.56 um by 2 um) over a second copy of the degeneration | fold 60 to 75 mV above the sink's Vdsat at both crossings |
+| nbd | 2.4 uA from vbp into a 2 um by 4 um nfet diode, no degeneration | follower sink (1.1 uA) and the current of the vcp generator |
+| vcp (PMOS cascode gate) | 2.4 uA through a 49 um poly resistor and a 10 um by 2 um pfet diode below vdd, filtered by 200 um of poly into a 20 um by 20 um pfet | load 65 to 75 mV above its Vdsat at both crossings |
+| vbp (load gate) | the 10 uA of ib into a 20 um by 2 um pfet diode, filtered as before | load current at 5.3 times ib, 0.14 V of overdrive |
+
+The cascode is an nfet_01v8_lvt, so that vcn stays low enough for the generator's pfet source (xmpc) to stay saturated at ss, 1.62 V, -20 C. Every copy of vbp is at L = 2 um, the load included. The load then runs at 0.14 V of overdrive (gm/Id of 10.4 at tt and 9.3 at ss_1v62_85C), where it ran at 0.08 V (13.1 and 11.5) with L = 1 um. The replica current for vgf comes from two L = 18.5 um copies of vbp, which keep it at 90 to 102 nA over the corners (91 to 101 nA before, 98 nA at tt in both).
+
+In bias the replica of M1 sits in a folded cascode built like the CSA's (an lvt diode over a copy of the degeneration, an lvt cascode at the CSA cascode's density). Its diode is wider than the CSA's, so the replica's drain sits 40 to 60 mV below the fold, as it did with the earlier generator. M1's drain-induced barrier lowering then offsets vcr from the input as before (vcr minus in: -1.0 mV at tt, -7.1 mV at ss_1v62_85C, -3.3 mV at ss, 1.62 V, -20 C, runs/headroom.sp, schematic), and Mf's reset keeps its corner spread.
 
 ## Noise
 
-Every bias line that reaches the signal path is filtered far below the shaper band, with a large capacitor behind a short resistor. At a fixed time constant the resistor's noise voltage in band falls as the square root of its value, so the short resistor keeps the start-up time and lowers the noise. The load's gate (vbp) sits behind 70 kOhm and 13 pF of pfet capacitance (four 20 um by 20 um units, in place of a 3.2 pF MIM of the same area), the sink's gate behind the 240 um by 10 um nfet capacitor.
+Every bias line that reaches the signal path is filtered far below the shaper band, with a large capacitor behind a short resistor. At a fixed time constant the resistor's noise voltage in band falls as the square root of its value, so the short resistor keeps the start-up time and lowers the noise. The load's gate (vbp) sits behind 70 kOhm and 13 pF of pfet capacitance, the sink's gate behind the 240 um by 10 um nfet capacitor, the cascode gates behind about 300 and 190 kOhm. vcp needs its filter because the load sits close to the edge of saturation, where its drain conductance turns noise on its source into output current (see the design failures).
 
-The fold sink runs over 0.37 V of degeneration, which is as much as the cascode's headroom at ss, 1.62 V, -20 C allows. The bias mirrors are at L = 8 um (W scaled by four), so their flicker noise no longer reaches vcr and the tails.
+Every source in the pair reaches the input as its noise current over gm1. The fold sink's noise is about 4kT I/V, V being its degeneration, so it falls with V and with the sink's share of the transistor noise, which the wider sink (534 um) cuts. The load's is 4kT gamma gm, so it falls with its current and with its gm/Id. Cutting the load current from 58 to 53 uA also moves 5 uA into M1 at the same sink current.
 
-What remains is the PMOS load and the fold sink. The load's noise current is near 4kT I/V, where V is the voltage across the load beyond what it needs to stay saturated, and the load and its cascode share about 0.46 V at ff, 1.62 V, 85 C. That left no room for a source resistor (see the design failures).
+Shares of the output noise at ss_1v62_85C by group, csa_core extracted, from the noise bench with its noise solve checked as the next section describes (runs build/csa_ncp_origb and build/csa_ncp_v2b of a scratch copy of benches/noise.sp with `.options pivrel=1e-2`, not kept):
 
-Shares of the output noise at shaper_out, with the same shaper netlist before and after this revision, from runs/noise_shares.sp and benches/noise.sp (runs build/csa2/ns_before and build/csa2/ns_after, extracted csa_core, scratch configurations not kept):
+| Source | As built (e) | This revision (e) |
+|---|---|---|
+| csa_core (M1 and Mf) | 967 | 953 |
+| fold sink, its resistors, gate filter and reference | 527 | 477 |
+| PMOS load, its cascode and both gate generators | 452 | 391 |
+| cascode, bias network and the rest of the pair | 280 | 276 |
+| shaper | 1013 | 1013 |
+| channel ENC | 1588 | 1546 |
 
-| Source | tt_1v80_27C before | tt_1v80_27C after | ss_1v62_85C before | ss_1v62_85C after |
-|---|---|---|---|---|
-| M1 (extracted csa_core) (e) | 812 | 843 | 940 | 952 |
-| csa without M1 (e) | 833 | 649 | 922 | 718 |
-| bias (e) | 542 | 198 | 599 | 226 |
-| csa and bias together (e) | 994 | 679 | 1099 | 752 |
-| shaper (e) | 1177 | 1103 | 1340 | 1280 |
-| channel ENC, noise bench (e) | 1750 | 1554 | 1981 | 1773 |
-| gain at 1 fC (mV/fC) | 4.60 | 4.89 | 4.38 | 4.57 |
+The largest single sources of the pair at ss_1v62_85C are now the load (381 e), the fold sink (244 e), each of the four sink resistors (197 e) and the cascode (189 e).
 
-The largest devices after the revision, in uV at shaper_out at tt: PMOS load 304, fold sink 204, the four sink resistors 138 each, fold cascode 161, vcr filter resistor 103, vbp filter resistor 83, bias mirrors 63 and 60. The vcr copy, which gave 242 and 239 uV before, no longer appears. The gain at 1 fC rose by 6 % with the same shaper, and the channel ENC is quoted with it.
+## Noise solve of the noise bench
+
+The noise bench runs .noise over one sweep with ngspice's sparse solver, because KLU does not support .noise. For some netlists of this channel the solve depends on the solver's pivot choices and loses accuracy between 0.3 and 15 MHz, the shaper's band. ENC then reads low by about 3 %, and the error comes and goes with changes that do not touch the signal path (a wider follower, a wider sink, a different load current or pivot threshold).
+
+The solve is checked against an independent one. The noise of one sink resistor at shaper_out, as .noise gives it (`noise ... 1`, its onoise_total), is compared with 4kT/R times the squared transfer from a current into the same node to shaper_out, taken from an ac sweep with KLU and the resistor's head in series. A good solve gives 0.9825 of that figure at ss_1v62_85C (the difference is the integration rule and the head estimate), a bad one 0.925 to 0.935. A bad solve is repeated with `.options pivrel=1e-2` and `pivrel=0.3`, and the figure is taken from a setting that passes the check.
+
+| Netlist | Noise bench as it stands | Check | Checked ENC at ss_1v62_85C |
+|---|---|---|---|
+| as built | 1536.1 e | 0.925, bad | 1588.1 e (pivrel 1e-2 and 0.3) |
+| this revision | 1505.3 e | 0.933, bad | 1546.3 e (pivrel 1e-2 and 0.1) |
+
+The as-built 1536 e is therefore a bad solve, and the channel as built gives 1588 e. The same error explains the 52 e that the earlier arming mirror (6 um by 1.5 um, commit f9e1283) seemed to add at ss_1v62_85C. With that mirror and the rest as built, the noise bench as it stands gives 1588.1 e and passes the check, and the settings that fail it give 1536.1 e, with the same 1 fC gain (4.7601 mV/fC). The mirror therefore costs no ENC.
 
 ## Figures
 
-Scratch decks under scratch/csa2/blk/ (not kept in the repository) drive the pair as the channel fixture does: 20 pF strip, a step with a 50 Ohm source and 1 ns edges into a 16 um by 16 um MIM, charge from the integral of the injection current. csa_core is the extracted layout. The shaper's load is drawn with kit devices (four Cpz units, a copy of Mf, 20 fF of wire) into a virtual ground that an ideal voltage source holds at vcr. The loop and start-up rows come from the whole channel (runs build/csa2/ch4 and build/csa2/sui4).
+Figures of this revision, csa_core extracted, from `signoff sim signoff/baofe.toml BENCH --corner CORNER --samples 0` (runs build/csa_rows_v2/, commit of this revision), and the mismatch rows from the same benches at tt_1v80_27C with 16 samples (run build/csa_mm).
 
-| Figure | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C | Deck |
-|---|---|---|---|---|---|
-| injected charge in the "10 fC" case (fC) | 10.0 | 11.3 | 11.3 | 8.8 | step.sp |
-| peak of csa_out per fC, 10 fC (mV/fC) | 1.36 | 1.18 | 1.23 | 1.53 | step.sp |
-| 10-90 % rise, 10 fC (ns) | 13.0 | 14.0 | 11.5 | 12.5 | step.sp |
-| time constant from the rise, 10 fC (ns) | 5.9 | 6.4 | 5.2 | 5.7 | step.sp |
-| 10-90 % rise, 100 fC (ns) | 14.5 | 16.5 | 12.0 | 14.0 | step.sp |
-| time constant from the rise, 100 fC (ns) | 6.6 | 7.5 | 5.5 | 6.4 | step.sp |
-| reset time constant, 10 fC (us) | 1.12 | 1.13 | 1.21 | 1.05 | step.sp |
-| reset time constant, 100 fC, 0.5 to 1.2 us (us) | 0.85 | 0.89 | 0.93 | 0.78 | step.sp |
-| csa_out shift with 100 nA drawn from in (mV) | 102 | 96 | 99 | 104 | cases.sp |
-| 10 fC step under 100 nA, against no leakage | 1.046 | 1.063 | 1.033 | 1.035 | cases.sp |
-| 1 pC: back within 200 mV of rest (us after the hit) | 1.36 | 1.55 | 1.21 | 1.23 | overload.sp |
-| 1 pC: csa_out against rest 5 us after the hit (mV) | -1.8 | -2.3 | -1.2 | -1.2 | overload.sp |
-| 10 fC step 5 us after 1 pC (mV) | 13.7 | 13.5 | 13.9 | 13.6 | overload.sp |
-| start-up: csa_out within 2 mV of its final level (us from the start of a 5 us ramp) | 30 | 32 | 31 | 27 | startup_in.sp |
-| start-up: vgf, vcr within 2 mV (us) | 25, 7 | 24, 8 | 26, 8 | 23, 7 | startup_in.sp |
-| phase margin (deg) | 88.1 | 88.2 | 90.3 | 88.8 | benches/csa_loop.sp |
-| unity-gain frequency (MHz) | 19.6 | 17.1 | 22.7 | 20.7 | benches/csa_loop.sp |
-| rest level of in (V) | 1.057 | 0.953 | 0.716 | 1.215 | step.sp |
-| vcr minus in (mV) | -2.0 | -9.3 | -4.6 | +4.3 | step.sp |
+| Row | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
+|---|---|---|---|---|
+| ENC, noise bench (e) | 1328.1 | 1505.3 (checked 1546.3) | 1136.6 | 1249.4 |
+| gain (mV/fC) | 5.028 | 4.813 | 4.917 | 5.050 |
+| INL (%) | 0.42 | 0.12 | 0.19 | 0.61 |
+| peaking, 10 to 100 fC (ns) | 48.20 to 49.31 | 58.72 to 59.95 | 52.47 to 53.08 | 40.33 to 41.14 |
+| undershoot (%) | 0.83 | 0.78 | 0.95 | 0.66 |
+| CSA phase margin (deg) | 88.3 | 90.0 | 91.7 | 88.5 |
+| CSA unity-gain frequency (MHz) | 18.5 | 16.3 | 21.4 | 19.5 |
+| shaper phase margin (deg) | 67.1 | 70.1 | 69.2 | 64.0 |
+| function, 0 / 1.5 / 10 / 100 fC pulses | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 |
+| leakage: pulses, gain change (%) | 1, 0.55 | 1, 2.22 | 1, 3.66 | 1, -0.83 |
+| overload: pulses after the 1 pC hit, delay (ns) | 1, 62.0 | 1, 75.0 | 1, 67.6 | 1, 51.0 |
+| polarity: pulses for +100 fC | 0 | 0 | 0 | 0 |
+| startup: quiet edges, pulses | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| walk (ns), arm lead at 10 fC (ns) | 0.97, 13.6 | 0.52, 16.0 | 0.54, 14.2 | 0.78, 11.1 |
+| power (mW) | 2.377 | | | |
 
-The injected charge follows the MIM corner, and so does Cf, which is why the gain per fC moves with the corner. The positive 100 fC hit (csa_out falls) rises in 10.5 to 14.5 ns and decays with Mf's rest conductance, 1.6 to 2.1 us, without ringing.
+Over 16 mismatch samples at tt_1v80_27C: walk 0.04 to 2.54 ns, arm lead 10.6 to 18.3 ns, one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, INL 0.30 to 0.51 %. The overload bench still prints overload_first_pulses = 2 at every corner, as the channel did before this revision.
 
-Headroom at rest, Vds minus Vdsat, from runs/headroom.sp (schematic csa_core, because the run names M1's device; runs build/csa2/hr4 and build/csa2/hr4f):
+csa_out at 10 and 100 fC in the channel, from a scratch deck (scratch/p10w.sp, not kept, the pulse bench with csa_out saved):
 
-| Device | ss, 1.62 V, -20 C | ff, 1.62 V, 85 C |
-|---|---|---|
-| M1 | 0.852 V | 0.875 V |
-| fold sink | 0.133 V | 0.100 V |
-| NMOS cascode | 0.131 V | 0.418 V |
-| PMOS load | 0.054 V | 0.074 V |
-| load cascode | 0.489 V | 0.161 V |
-| native follower | 0.848 V | 0.467 V |
-| follower sink | 0.148 V | 0.502 V |
-| replica sink on vgf | 0.130 V | 0.837 V |
+| Figure | ss_1v62_85C as built | ss_1v62_85C | ff_1v98_m20C as built | ff_1v98_m20C |
+|---|---|---|---|---|
+| csa_out peak, 10 fC (mV) | 11.81 | 11.71 | 15.45 | 15.21 |
+| 10-90 % rise, 10 fC (ns) | 18.75 | 17.92 | 15.18 | 14.86 |
+| csa_out peak, 100 fC (mV) | 124.6 | 123.2 | 159.5 | 156.7 |
+| 10-90 % rise, 100 fC (ns) | 20.95 | 20.21 | 16.37 | 16.09 |
 
-Supply current at tt, averaged over the last 5 us of a 20 us transient (scratch deck scratch/csa2/ids.sp, not kept): 648 uA for csa_core and csa, 23.6 uA for the bias network including the 10 uA iref. The sinks deliver 9.95 uA to the shaper and 10.27 uA each to the CFD and the arming comparator (10.52 uA before the mirrors went to L = 8 um).
+## Headroom
+
+Vds minus Vdsat at rest and its least value over a 100 fC pulse, from runs/headroom.sp (schematic csa_core, because the run names M1's device; `--corner ss_1v62_m20C` and `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`, runs build/csa_hr_fin_s and build/csa_hr_fin_f). The deck prints -1 V for a device that it cannot find.
+
+| Device | ss, 1.62 V, -20 C rest | pulse | ff, 1.62 V, 85 C rest | pulse |
+|---|---|---|---|---|
+| M1 | 0.872 V | 0.850 V | 0.897 V | 0.880 V |
+| fold sink | 0.075 V | 0.075 V | 0.061 V | 0.061 V |
+| NMOS cascode | 0.070 V | 0.065 V | 0.348 V | 0.343 V |
+| PMOS load | 0.074 V | 0.073 V | 0.065 V | 0.062 V |
+| load cascode | 0.516 V | 0.385 V | 0.227 V | 0.066 V |
+| native follower | 0.860 V | 0.749 V | 0.488 V | 0.353 V |
+| follower sink | 0.556 V | 0.555 V | 0.859 V | 0.857 V |
+| CR amplifier sink (xa0s) | 0.461 V | 0.070 V | 0.741 V | 0.382 V |
+| CR amplifier source (xps0) | 0.719 V | 0.716 V | 0.324 V | 0.321 V |
+| arming pair on shaper_out (xin_s) | 0.646 V | 0.631 V | 0.366 V | 0.362 V |
+| arming pair on avg (xin_avg) | 0.698 V | 0.245 V | 0.399 V | 0.066 V |
+| arming pair on thr (xin_thr) | 0.740 V | 0.235 V | 0.573 V | 0.175 V |
+| arming pair on vss (xin_vss) | 0.681 V | 0.667 V | 0.534 V | 0.530 V |
+
+csa_out rises 132 mV at 100 fC at the slow, cold crossing and 163 mV at the fast, hot one. As built, the same run gave the load cascode 2 mV at the 100 fC peak at ff, 1.62 V, 85 C and the load 48 mV at the peak at ss, 1.62 V, -20 C.
+
+## Attempts at the ENC row
+
+ENC from the noise bench as it stands (`signoff sim signoff/baofe.toml noise --corner CORNER --samples 0`, csa_core extracted, runs build/csa_nb_* and build/csa_att_*), and at ss_1v62_85C also the checked figure where it was taken. The figures at the other three corners are unchecked. The other blocks are as built in every attempt.
+
+| # | Change | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C | Outcome |
+|---|---|---|---|---|---|---|
+| 0 | as built | 1358.9 | 1536.1 (checked 1588.1) | 1133.5 | 1282.3 | |
+| 1 | degeneration 0.37 to 0.5 V, sink 534 um, tracking vcn and vcp generators, lvt cascode, follower 8 um, vcp unfiltered | 1395.5 | 1601.2 (unchecked) | 1152.2 | 1257.4 | not adopted, vcp noise (design failures) |
+| 2 | as 1, vcp filtered, sink current restored | 1375.4 | 1576.0 (unchecked) | 1152.3 | 1238.5 | not adopted, no room for the load at ff, 1.62 V, 85 C |
+| 3 | as 2, load at L = 2 um, follower 16 um at 1.1 uA, degeneration 0.47 V | 1339.7 | 1557.9 (checked) | 1143.0 | 1262.4 | not adopted, vcr offset at ff_1v98_m20C |
+| 4 | as 3, load 48 uA | 1355.6 | 1540.2 (checked) | 1122.7 | 1253.7 | not adopted, peaking 60.11 ns at ss_1v62_85C |
+| 5 | as 3, replica cascode in bias rebuilt | 1335.1 | 1556.4 (checked) | 1129.3 | 1234.7 | not adopted, load current kept |
+| 6 | as 5, load 53 uA | 1328.1 | 1505.3 (checked 1546.3) | 1136.6 | 1249.4 | adopted |
+| 7 | as 6, second 240 um by 10 um capacitor on vbn | 1351.9 | 1500.0 (checked 1541.2) | 1132.9 | 1245.0 | not adopted, 10 fC peaking 39.64 ns at ff_1v98_m20C |
+| 8 | as 7, load 56 uA | 1326.8 | 1545.7 (unchecked) | 1135.5 | 1247.6 | not adopted, 10 fC peaking 39.66 ns at ff_1v98_m20C |
+
+Two single changes to the as-built netlist, the sink alone at 534 um and the follower alone at 8 um, each read 1592 e at ss_1v62_85C (unchecked). An ac sweep with KLU gives the same transfer from the fold to shaper_out for the as-built netlist and the 8 um follower within 0.5 %, so both readings are the as-built 1588 e read by a good solve. Attempt 7 with the degeneration at 0.53 V read 1542.6 e (checked), no better, because xmpn then loses headroom at 1.62 V and the sink current falls. A sink at L = 1 um (267 um, with its reference at L = 1 um) took the sink out of saturation at ff, 1.62 V, 85 C and read 1562 e (checked).
 
 ## Slow tail of the first cut
 
@@ -115,6 +171,18 @@ The revision drives csa_ls from a follower, halves Cpz, keeps the cascode near 5
 
 **Start-up bench gives no hit.** benches/startup.sp sets tedge to 100 us but leaves tedge2 at its 5.1 us default, so the injection source's PWL has falling time points, ngspice warns, and no charge reaches the input at 100 us. With tedge2 set to 200 us in a scratch copy (scratch/csa2/startup_fix.sp, not kept) the bench passes at all four corners (run build/csa2/suf4), and csa_out, csa_ls, vgf and vcr settle 27 to 32 us after the start of the ramp (startup_in.sp, the same bench with these nodes saved).
 
+**Noise of the vcp generator.** The first tracking vcp generator ran an undegenerated nfet (2.5 uA, gm/Id of 10) into the pfet diode with nothing on vcp. The load sits 65 to 75 mV above its Vdsat, where its drain conductance is several times its saturated value, so noise on vcp moved the load current. xmncp, the nbd diode and its source gave 137, 121 and 87 e at ss_1v62_85C, more than the sink gained (attempt 1, noise_shares run, unchecked). vcp now sits behind 200 um of poly and a 20 um by 20 um pfet, a pole near 200 kHz, and those three sources fell below 25 e each.
+
+**Load and follower fought the sink for the rest level.** With the degeneration at 0.5 V and the load at L = 1 um, the load cascode kept 46 mV at the 100 fC peak at ff, 1.62 V, 85 C (attempt 1), and a load at higher overdrive did not fit at all. csa_out was lowered by running the follower at a quarter of its density (W = 16 um at 1.1 uA). That took about 60 mV from the cascode at ss, 1.62 V, -20 C, so the degeneration came down to 0.47 V. In the noise bench a volt of room is worth more to the load than to the sink, because the load's noise falls with its overdrive while the sink's falls only as one over the degeneration.
+
+**vcr offset moved with the fold.** The tracking vcn generator placed the fold 63 to 70 mV lower than before at tt and ff_1v98_m20C. M1's drain-induced barrier lowering raised the input by 2.4 and 4.9 mV there, while the replica in bias kept its drain, so vcr minus in went from +5.0 to +0.2 mV at ff_1v98_m20C. Mf's conductance rose by 17 %, csa_out peaked 2 % lower and the 10 fC peaking at ff_1v98_m20C fell to 39.6 ns (attempt 3, scratch/p10w.sp and the pulse bench). The replica's cascode in bias is now built like the CSA's, with a wider diode, so the replica's drain keeps its old distance below the fold.
+
+**Peak output current with less load current.** At 48 uA the load leaves the NMOS cascode about 5 uA at the 100 fC peak at ff_1v98_m20C. csa_out then rises slower at large charge, and the peaking at 100 fC reached 60.11 ns at ss_1v62_85C (attempt 4, pulse bench). 53 uA keeps it at 59.95 ns.
+
+**10 fC peaking decided by the arm kick.** At ff_1v98_m20C the 10 fC pulse arms at its top (arm rises at 140.75 ns, 0.5 ns after the peak), and the avg switch that arm opens kicks shaper_out down by 0.3 mV. The top then has two maxima 1.5 ns apart that differ by 0.1 %, and the pulse bench takes whichever is higher, 39.64 or 41.14 ns. Changes of 0.1 % in the shape flip it (attempts 6 to 8, scratch/kick.sp). The adopted netlist gives 41.14 ns.
+
+**Noise bench solve.** Comparisons between attempts were first made with `pivrel=1e-2`, which passed the check for the as-built netlist and failed it for attempt 3 (1516 against 1558 e). No single solver setting passes for every netlist, so every ENC at ss_1v62_85C quoted above is checked or marked unchecked.
+
 ## Open items
 
-The pair and the bias give 679 e at tt and 752 e at ss_1v62_85C against about 550 e (noise_shares runs of this pass, extracted core). The PMOS load and the fold sink are most of it, and both are held by headroom. Mismatch of Mf against Mpz is sampled only through the inl_mismatch row of the signoff run (0.29 to 0.62 % over 16 samples). The crossings were run with `make crossings` on the final channel, and the CSA loop keeps 85.8 deg or more at every crossing (design notes).
+The pair and the bias give 676 e of the checked 1546 e at ss_1v62_85C, against the 587 e that the revision's budget allots them (sink 400, load 350, rest 250 e). The sink and the load are held by the two crossings: the sink by its 0.47 V of degeneration and xmpn's headroom at 1.62 V, the load by the 0.39 V left above csa_out's 100 fC peak at ff, 1.62 V, 85 C. Even at the budget the channel would read about 1509 e checked, so the ENC row needs the shaper's part of the revision as well. The noise bench's solve is not checked in CI, so its figure at ss_1v62_85C can read 40 to 50 e low. Mismatch of Mf against Mpz is sampled only through the inl_mismatch row (0.30 to 0.51 % over 16 samples).

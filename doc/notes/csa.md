@@ -92,7 +92,7 @@ Figures of this revision, csa_core extracted, from `signoff sim signoff/baofe.to
 
 Over 16 mismatch samples at tt_1v80_27C: walk 0.04 to 2.54 ns, arm lead 10.6 to 18.3 ns, one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, INL 0.30 to 0.51 %. The overload bench still prints overload_first_pulses = 2 at every corner, as the channel did before this revision.
 
-As built, the same benches gave a CSA unity-gain frequency of 19.4, 17.2, 23.3 and 20.4 MHz (phase margin 91.2, 92.5, 93.8 and 90.7 deg), 2.363 mW, and model agreement of 1.37 % at ff_1v98_m20C (runs build/csa_origrows). The model bench's fitted CSA rise at ff_1v98_m20C went from 8.39 to 8.59 ns and its reset from 1.08 to 1.03 us. The peaking at 100 fC and ss_1v62_85C went from 59.77 to 59.95 ns, most of it from the lower load current (attempt 5 at 58 uA gave 59.78 ns).
+As built, the same benches gave a CSA unity-gain frequency of 19.4, 17.2, 23.3 and 20.4 MHz (phase margin 91.2, 92.5, 93.8 and 90.7 deg), 2.363 mW, and model agreement of 1.37 % at ff_1v98_m20C (runs build/csa_origrows). The model bench's fitted CSA rise at ff_1v98_m20C went from 8.39 to 8.59 ns and its reset from 1.08 to 1.03 us. The peaking at 100 fC and ss_1v62_85C went from 59.77 to 59.95 ns, most of it from the lower load current (attempt 5 at 58 uA gave 59.80 ns).
 
 csa_out at 10 and 100 fC in the channel, from a scratch deck (scratch/p10w.sp, not kept, the pulse bench with csa_out saved):
 

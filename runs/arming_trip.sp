@@ -12,10 +12,11 @@ vcfd vdd ib_cfd 0
 
 xdut shaper_out avg thr fire arm out ib_arm vdd vss arming
 
-* rising trip on a 2 mV/us ramp, which also runs into the stuck timer, and falling trip on an 8 mV/us ramp
-* from 25 mV that ends before the timer does (the comparator's delay there costs a few tenths of a millivolt)
+* rising trip on a 2 mV/us ramp, which also runs into the stuck timer, and falling trip on a 10 mV/us ramp
+* from 20 mV that ends 1.6 us after arming, before the timer does at every corner (2.0 us at ff, 1.62 V, 85 C)
+* the comparator's delay on the falling ramp costs a few tenths of a millivolt
 vavg avg vss 0.5
-vsig shaper_out vss pwl(0 0.5 2u 0.505 12u 0.525 12.1u 0.5 15u 0.5 15.1u 0.525 15.5u 0.525 18u 0.505 18.5u 0.505)
+vsig shaper_out vss pwl(0 0.5 2u 0.505 12u 0.525 12.1u 0.5 15u 0.5 15.1u 0.52 15.2u 0.52 16.7u 0.505 18.5u 0.505)
 vthr thrsrc vss 15m
 rthr thrsrc thr 10k
 vfire fire vss 0

@@ -2,30 +2,31 @@
 
 * bias mirror
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xtail_c tail_c ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xtail_h hyst_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xtail_c tail_c ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 as=2.17 ad=2.17 ps=15.58 pd=15.58
+xtail_h hyst_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xtail_o armed ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
-* signal pair
-xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 as=29 ad=29 ps=200.58 pd=200.58
-xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 as=29 ad=29 ps=200.58 pd=200.58
+* signal pair, two fingers for half the drain area on sum_p and sum_n
+xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 nf=2 as=29 ad=14.5 ps=201.16 pd=100.58
+xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 nf=2 as=29 ad=14.5 ps=201.16 pd=100.58
 
-* threshold pair
-xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=60 l=2.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
-xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=60 l=2.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* threshold pair, 600 um2 a device for the trip spread
+xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 ad=17.4 ps=241.16 pd=120.58
+xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 ad=17.4 ps=241.16 pd=120.58
 
-* loads, kept low so that the threshold pair stays saturated at low supply
-xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=135
-xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=135
+* loads, as high as the threshold pair's headroom at 1.62 V allows
+* the drop also keeps the second stage's pair out of triode at ff, 1.62 V, 85 C, where its mirror needs 0.66 V
+xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=189
+xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=189
 
 * hysteresis, extra current into sum_n while armed
 xhyst_sw sum_n armed_b hyst_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * second stage
-xcmp_p cmp_x sum_p tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcmp_n cmp_y sum_n tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmp_p cmp_x sum_p tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xcmp_n cmp_y sum_n tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
@@ -53,22 +54,22 @@ xnor_n1 arm armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xnor_n2 arm stuck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * one pulse per arm period
-* seen is set by fire, and spent by the end of that fire, so a second CFD crossing in the tail of a large
-* pulse finds out blocked; a low arm holds both clear as a level, so the next arm period starts clean
+* seen is set by the first fire and spent by its end, so a second CFD crossing in the tail of a large pulse
+* finds out blocked. A low arm clears both as a level, not an edge.
 xarm_inv_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xarm_inv_p arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xfire_inv_n fire_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfire_inv_p fire_b fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
-* seen latch, set through fire_b so that it cannot rise before fire_b has fallen
-xseen_p1 seen fire_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_p2 seen seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_n1 seen fire_b seen_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xseen_n2 seen_stack seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xseen_b_p1 seen_b seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_b_p2 seen_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_b_n1 seen_b seen seen_b_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xseen_b_n2 seen_b_stack arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* seen, precharged while arm is low and discharged by fire
+* seen rises 7 to 16 ns after fire through a weak pull-up, long after fire_b has fallen, so the spent latch
+* is never set on the rising edge of fire. A latch in its place was set there at ff_1v98_m20C.
+xseen_pre seen_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xseen_set seen_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xseen_b_cap seen_b vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xseen_p seen seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xseen_n seen seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xseen_cap vdd seen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * spent latch, set by seen and not fire
 xspent_b_p1 spent_b_mid seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -89,7 +90,7 @@ xenable_n1 enable arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad
 xenable_n2 enable spent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * out = enable and fire
-* fire keeps its own place in the nand, so out's rising edge has the timing of the ungated path
+* enable settles long before fire rises, so the gating adds no delay to out's rising edge
 xnand_n1 out_b enable stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_n2 stack fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnand_p1 out_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -1,6 +1,6 @@
 # Discriminator and arming design notes
 
-The constant-fraction discriminator (cfd) fires where the delayed pulse crosses half of the direct one, and the arming comparator (arming) lets that decision through only while shaper_out stands more than thr above the slow baseline average. The average lives in cfd and is frozen while arm is high. Arming holds arm low when it has been armed for longer than any real pulse, which is what brings the channel out of power-up and out of a baseline step.
+The constant-fraction discriminator (cfd) fires where the delayed pulse crosses half of the direct one, and the arming comparator (arming) lets that decision through only while shaper_out stands more than thr above the slow baseline average. out carries the first CFD decision of each arm period only. The average lives in cfd and is frozen while arm is high. Arming holds arm low when it has been armed for longer than any real pulse, which is what brings the channel out of power-up and out of a baseline step.
 
 ## Ports
 
@@ -15,7 +15,7 @@ The constant-fraction discriminator (cfd) fires where the delayed pulse crosses 
 | arming | thr | input | threshold above vss, 15 mV at the bench, through 10 kOhm |
 | arming | fire | input | from cfd |
 | arming | arm | output | armed and not stuck |
-| arming | out | output | arm and fire, drives 20 fF |
+| arming | out | output | first fire of each arm period, drives 20 fF |
 | arming | ib | input | 10 uA sink from bias |
 
 Both cells keep the ports of the first cut, in the same order, and both have vdd and vss last.
@@ -28,39 +28,43 @@ The average is four 334 kOhm poly segments into four MIM capacitors. An nfet swi
 
 ## Arming
 
-Arming is a differential-difference comparator. An lvt pfet pair (250 um2 each) compares shaper_out with avg, and a standard pfet pair (150 um2 each) compares thr with vss, each on 8 uA, into two shared 44 kOhm loads that drop about 0.35 V. The loads are kept that low so that the threshold pair, whose sources sit near 1 V, stays saturated at 1.62 V. A second pfet stage on 6 uA with an nfet mirror load, and an nfet output stage at the mirror's current density, give rail-to-rail levels. A 0.2 uA current is switched into one load while armed, which sets about 4 mV of hysteresis at the input.
+Arming is a differential-difference comparator. An lvt pfet pair (250 um2 each, two fingers) compares shaper_out with avg, and a standard pfet pair (600 um2 each, two fingers) compares thr with vss, each on 8 uA, into two shared 61 kOhm loads that drop about 0.5 V at tt. The drop is set by the threshold pair, whose sources sit near 1 V and which keeps 0.32 V over Vdsat at ss_1v62_85C. A second lvt pfet stage (48 um2 a device) on 7.5 uA with a 3 um by 3 um nfet mirror load, and an nfet output stage at the mirror's current density, give rail-to-rail levels. A 0.17 uA current is switched into one load while armed, which sets 3.3 to 4.0 mV of hysteresis at the input.
 
-The stuck timer charges 0.39 pF from a 100 nA mirror while the comparator is armed and is reset as soon as it drops. After 2.3 to 3.2 us it holds arm low. The average then tracks shaper_out with arm low, until the comparator drops at the falling trip point and the timer is reset. After a supply ramp the comparator is armed because the average starts at zero, so arm is high for a few microseconds during the ramp and is then held low while the average charges, for about 25 us. A 1 pC pulse keeps arm high for about 1.3 us, well inside the timer.
+The first stage's gain is about 3.7, and the threshold pair's headroom bounds it, because with the signal pair in weak inversion the gain is the load's drop over about 0.13 V. The same drop sets the second stage's room, since the second pair's sources sit one lvt Vsg above the loads while its mirror needs 0.69 to 0.76 V of gate. At ff, 1.62 V, 85 C the pair keeps its gain with the loads at 0.38 and 0.43 V (second-stage outputs 60 mV apart at rest, 279 mV at tt).
+
+The stuck timer charges 0.39 pF from a 100 nA mirror while the comparator is armed and is reset as soon as it drops. After 2.0 to 3.2 us it holds arm low. The average then tracks shaper_out with arm low, until the comparator drops at the falling trip point and the timer is reset. After a supply ramp the comparator is armed because the average starts at zero, so arm is high for a few microseconds during the ramp and is then held low while the average charges, for about 25 us. A 1 pC pulse keeps arm high for about 1.3 us, well inside the timer.
+
+out is the NAND of fire and enable, where enable is arm and not spent. A 1 pC pulse holds arm high for one clean period, but the CFD crosses again in its tail (fire at 64 and 538 ns after the hit at tt, 76 and 575 ns at ss_1v62_85C), so the gate needs a memory of the first decision. The node seen_b is precharged high while arm is low and discharged by fire, and seen follows it through a weak pull-up 7 to 16 ns later (ff_1v98_m20C to ss_1v62_85C). The spent latch is set by seen and not fire, which happens when the first fire ends, and it removes enable until arm falls. A low arm clears both as a level. fire drives the NAND directly, and enable settles long before fire rises, so out's rising edge keeps the timing of the ungated cell.
 
 ## Current
 
 | Cell | tt_1v80_27C |
 |---|---|
 | cfd | 50.7 uA |
-| arming | 34.4 uA |
-| both | 85.1 uA |
+| arming | 34.8 uA |
+| both | 85.5 uA |
 
-Each figure includes the block's 10 uA ib diode. They come from the schematic, from an idle transient of a scratch deck that was not kept (bias block real, shaper_out from an ideal source).
+Each figure includes the block's 10 uA ib diode. The cfd figure comes from an idle transient of a scratch deck that was not kept. The arming figure comes from an idle transient of a scratch deck (bias block real, shaper_out and avg from ideal sources, schematic, not kept), which gives 34.1 uA for the cell before this revision. The gating logic draws no static current, and the second stage's tail went from 6 to 7.5 uA. The power row reads 2.364 mW at tt (`signoff sim signoff/baofe.toml power --corner tt_1v80_27C`).
 
 ## Figures at the corners
 
-Unless a run is named, the figures below come from scratch decks that were not kept: the real bias, cfd and arming cells, with shaper_out driven by an ideal CR-RC^3 pulse (time constant 16.3 ns, 5 mV/fC, clipped 0.2 V below vdd and at 0.05 V, resting at 0.5 V) through 1 kOhm into 0.5 pF and 40 fF. Pulses start at 200 ns, and delays are from the pulse start to out's 50 % point. All are schematic.
+All from the channel benches, `signoff sim signoff/baofe.toml overload channel walk leakage polarity startup --corner tt_1v80_27C,ss_1v62_85C,ss_1v62_m20C,ff_1v98_m20C --samples 0`, csa_core extracted. Delays are from the injection edge to out's rising edge.
 
 | Figure | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
 |---|---|---|---|---|
-| delay at 10 / 20 / 40 / 70 / 100 fC (ns) | 56.38 / 56.00 / 55.63 / 55.42 / 55.23 | 63.40 / 62.90 / 62.53 / 62.29 / 62.11 | 61.31 / 60.96 / 60.69 / 60.39 / 60.24 | 49.50 / 49.20 / 48.81 / 48.60 / 48.46 |
-| walk, 10 to 100 fC | 1.15 ns | 1.29 ns | 1.06 ns | 1.03 ns |
-| arm ahead of fire at 10 fC | 13.1 ns | 16.8 ns | 14.9 ns | 9.3 ns |
+| delay at 10 / 20 / 40 / 70 / 100 fC (ns) | 61.50 / 61.47 / 60.99 / 61.01 / 61.00 | 74.75 / 74.53 / 74.06 / 74.04 / 74.05 | 67.53 / 67.06 / 67.03 / 67.02 / 67.05 | 50.89 / 50.66 / 50.40 / 50.40 / 50.27 |
+| walk, 10 to 100 fC | 0.50 ns | 0.71 ns | 0.51 ns | 0.62 ns |
+| arm ahead of out at 10 fC | 8.9 ns | 10.4 ns | 10.6 ns | 7.4 ns |
 | out pulses at 0 / 1.5 / 10 / 100 fC | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 |
-| out pulses at -100 fC (negative-going pulse) | 0 | 0 | 0 | 0 |
-| start-up: out edges after 50 us, hit at 100 us | 0, fires once | 0, fires once | 0, fires once | 0, fires once |
-| overload: 10 fC 5 us after 1 pC, delay change | +0.5 ns, once | +0.4 ns, once | -0.1 ns, once | +0.3 ns, once |
-| trip point rising / falling at 15 mV thr | 15.0 / 11.1 mV | 14.2 / 10.1 mV | 15.8 / 12.0 mV | 15.5 / 11.8 mV |
-| stuck timeout | 2.7 us | 3.2 us | 3.1 us | 2.3 us |
+| out pulses for a positive 100 fC hit | 0 | 0 | 0 | 0 |
+| out pulses for a 1 pC hit / for 10 fC 5 us later | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| delay of that 10 fC hit | 61.50 ns | 75.03 ns | 67.56 ns | 50.71 ns |
+| 10 fC with 100 nA of leakage: pulses, peak change | 1, +0.85 % | 1, +2.42 % | 1, +2.04 % | 1, -0.79 % |
+| start-up: out edges from 50 to 100 us, hit at 100 us | 0, fires once | 0, fires once | 0, fires once | 0, fires once |
 
-The trip points and the stuck timeout come from `runs/arming_trip.sp` (see Records). With the pulse's time constant at 14 ns (42 ns peaking) at ff_1v98_m20C, walk is 0.99 ns and arm leads fire by 10.0 ns at 10 fC. The start-up deck ramps vdd and the baseline from zero over 5 us with no operating point (`uic`), and a second version that holds shaper_out at its rail until 16 us also leaves out quiet from 50 us and fires once at 100 us (tt_1v80_27C, ss_1v62_85C). The overload deck holds the 1 pC pulse at the rail for 1 us. Its delay change is against the 10 fC delay of the same corner, and the start-up hits were simulated with 10 ns steps, so their delays are not given.
+At the six crossings of runs/crossings.toml (`signoff sim runs/crossings.toml channel`, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over 16 mismatch samples at tt_1v80_27C (`signoff sim signoff/baofe.toml walk --samples 16 --corner tt_1v80_27C`) walk spans 0.01 to 2.97 ns and arm leads out by 6.2 to 14.2 ns at 10 fC. Before this revision arm led by 13.4 ns at tt and 10.5 to 18.7 ns over the samples. The lead fell because the higher loads and the larger second stage, which hold the trip spread, slow the first stage. It stays above the 5 ns row.
 
-Over 16 mismatch samples at tt_1v80_27C, in the same scratch deck, every sample gives exactly one pulse at 10 to 100 fC and none at 0, 1.5 and -100 fC. Walk spans 0.25 to 3.35 ns (four samples above 2 ns) and arm leads fire by 8.9 to 17.9 ns at 10 fC.
+Through the 1 pC hit arm rises once and stays at the rail until it falls 1.0 to 1.5 us after the hit, at all four corners (scratch overload probe with arm, fire and the latch nodes saved, extracted core, not kept). fire rises a second time 473 to 575 ns after the hit, and out stays low.
 
 ## Records
 
@@ -68,16 +72,17 @@ The arming trip points come from `runs/arming_trip.sp`, run with
 
     signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C
 
-It ramps shaper_out at 2 mV/us against a fixed 0.5 V average for the rising trip, and down from 25 mV at 8 mV/us for the falling trip, so that the stuck timer does not end the test first. The falling figure therefore reads a few tenths of a millivolt low (an estimate from the comparator's delay, not a run). Over 16 samples the rising trip spans 12.2 to 16.8 mV (sigma 1.13 mV), the falling trip 8.4 to 12.7 mV (sigma 1.11 mV) and the hysteresis 3.7 to 4.1 mV. The same deck prints Vds minus Vdsat of the threshold pair at rest:
+It ramps shaper_out at 2 mV/us against a fixed 0.5 V average for the rising trip, and down from 20 mV at 10 mV/us for the falling trip, so that the stuck timer does not end the test first. The falling figure therefore reads a few tenths of a millivolt low (an estimate from the comparator's delay, not a run). Over 16 samples the rising trip spans 13.2 to 17.5 mV (sigma 1.32 mV), the falling trip 9.3 to 13.4 mV (sigma 1.29 mV) and the hysteresis 3.7 to 4.0 mV. Before this revision the same command gives 12.1 to 17.8 mV (sigma 1.78 mV). The 1.13 mV recorded earlier for that cell does not come back from its committed netlist.
 
-| Corner | thr device | vss device |
-|---|---|---|
-| tt, 1.8 V, 27 C | 0.66 V | 0.61 V |
-| ss, 1.62 V, -20 C, res high | 0.74 V | 0.68 V |
-| ff, 1.62 V, 85 C, res high | 0.47 V | 0.42 V |
-| ss, 1.62 V, 85 C, res high | 0.51 V | 0.46 V |
+| Corner | Rising / falling trip | Stuck timeout | thr device | vss device |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 15.3 / 11.4 mV | 2.7 us | 0.56 V | 0.49 V |
+| ss, 1.62 V, 85 C, res high | 14.3 / 10.4 mV | 3.2 us | 0.38 V | 0.32 V |
+| ss, 1.62 V, -20 C, res high | 15.8 / 12.4 mV | 3.0 us | 0.60 V | 0.52 V |
+| ff, 1.98 V, -20 C, res low | 16.2 / 12.5 mV | 2.3 us | 0.70 V | 0.64 V |
+| ff, 1.62 V, 85 C, res low | 15.6 / 11.6 mV | 2.0 us | 0.50 V | 0.45 V |
 
-The ff, 1.62 V, 85 C crossing was run from a scratch configuration with a corner of its own.
+The last two columns are Vds minus Vdsat of the threshold pair at rest. The ff, 1.62 V, 85 C line is `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`. With res high at that crossing (a scratch configuration with a corner of its own) the trips are 14.7 / 10.4 mV and the threshold pair keeps 0.37 and 0.31 V.
 
 The offset record is `runs/cfd_offset.sp` on the whole channel, run with
 
@@ -124,27 +129,84 @@ The first cut drew 179 uA in the two cells against the 90 uA now allowed. Every 
 
 ### Arming offset
 
-With a 120 um2 lvt signal pair, a 24 um2 lvt second stage and a 2 um2 lvt mirror, the rising trip point spread from 9.0 to 20.0 mV over 16 samples (sigma 2.75 mV), so a 1.5 fC pulse (7.5 mV) could arm. The second stage and its mirror took about as much as the signal pair, behind a first stage gain of only 2.4. The signal pair is now 250 um2, the threshold pair 150 um2, the mirror a 9 um2 standard nfet and the second stage 40 um2, and the spread is sigma 1.13 mV (runs/arming_trip.sp). The larger devices made arm late (0.2 ns ahead of fire at 10 fC), so the first-stage tails were raised from 6 to 8 uA with loads cut to match, and the second stage from 4 to 6 uA. The CFD's latch tail went from 7.5 to 5 uA and its reference from 2 to 1 uA to pay for it.
+With a 120 um2 lvt signal pair, a 24 um2 lvt second stage and a 2 um2 lvt mirror, the rising trip point spread from 9.0 to 20.0 mV over 16 samples (sigma 2.75 mV), so a 1.5 fC pulse (7.5 mV) could arm. The second stage and its mirror took about as much as the signal pair, behind a first stage gain of only 2.4. The signal pair became 250 um2, the threshold pair 150 um2, the mirror a 9 um2 standard nfet and the second stage 40 um2. The larger devices made arm late (0.2 ns ahead of fire at 10 fC), so the first-stage tails were raised from 6 to 8 uA with loads cut to match, and the second stage from 4 to 6 uA. The CFD's latch tail went from 7.5 to 5 uA and its reference from 2 to 1 uA to pay for it.
+
+That cell was recorded at sigma 1.13 mV, but the same command gives 1.78 mV today (12.1 to 17.8 mV), above the 1.4 mV budget. A run that shifts each matched gate by 2 mV (scratch sensitivity deck, tt, schematic, not kept) divides the spread of the final cell as below, each share being the sensitivity times the pair's kit sigma.
+
+| Pair | Sensitivity | Share of the rising trip's sigma |
+|---|---|---|
+| signal pair, lvt, 250 um2 | 1.00 | 0.97 mV |
+| second-stage pair, lvt, 48 um2 | 0.27 | 0.60 mV |
+| mirror, 9 um2 | 0.23 | 0.36 mV |
+| threshold pair, 600 um2 | 1.00 | 0.34 mV |
+| first-stage tails, 64 um2 | 0.09 | 0.17 mV |
+| output stage | under 0.01 | none seen |
+| sum | | 1.26 mV |
+
+The second stage and its mirror count through the first stage's gain, which the threshold pair's headroom bounds, so the loads were raised to that bound (61 kOhm) and the second-stage pair and the threshold pair were made larger. Each step against the spread costs arm lead, because the loads and the second-stage gates set the first stage's time constant. The second-stage tail went from 6 to 7.5 uA to take some of it back. The attempts are in the table of the next section.
 
 ### The arming threshold falls at the fast, hot, low-supply crossing
 
-At ff, 1.62 V, 85 C the comparator arms at 6.6 mV rising for a 15 mV thr, so a 1.5 fC pulse fires out (`make crossings`). The 3 um by 3 um mirror of the second stage needs 0.67 V of gate there, which leaves the lvt pair 85 mV from source to drain and out of saturation, so the second stage loses its gain (its outputs 25 mV apart at rest, against 166 mV at tt) and its own balance sets the trip. Seven changes were tried; none is adopted, and the crossing stays listed.
+At ff, 1.62 V, 85 C the comparator armed at 6.6 mV rising for a 15 mV thr, so a 1.5 fC pulse fired out (`make crossings`). The 3 um by 3 um mirror of the second stage needs 0.67 V of gate there, which left the lvt pair 85 mV from source to drain and out of saturation, so the second stage lost its gain (its outputs 25 mV apart at rest, against 166 mV at tt) and its own balance set the trip. The fix keeps the mirror and lifts the loads instead. The 61 kOhm loads put sum_p and sum_n 0.38 and 0.43 V above vss there, the pair's sources follow, and the outputs rest 60 mV apart. The rising trip at the crossing is 15.6 mV.
 
-| Change | Trip rising at the crossing | Why not adopted |
-|---|---|---|
-| lvt threshold pair of the signal pair's size | no trip | the pair sits 31 to 73 mV from triode at tt |
-| the same with loads of 90 and 70 um | no trip | rising trip 4.1 to 15.5 mV over the corners |
-| standard threshold pair of 200 and 400 um, in weak inversion | 7.9 and 8.4 mV | still fires at 1.5 fC |
-| hysteresis current steered to vss while unarmed | 7.0 mV | still fires at 1.5 fC |
-| mirror 12 um by 3 um, output stage 6 um by 3 um | 14.0 mV | arm 6.5 ns later at 10 fC, walk 7.0 ns at tt |
-| mirror 6 um by 1.5 um, output stage 3 um by 1.5 um | 12.9 mV | ENC at ss_1v62_85C rose from 1536 to 1588 e in a full signoff run; only the arming cell's nodes moved, so the comparator's own noise reaches shaper_out once its second stage keeps its gain |
-| mirror 3 um by 0.75 um, output stage 1.5 um by 0.75 um | 13.3 mV | ENC unchanged (1536 e), but the rising trip spreads over 16 samples with sigma 2.94 mV (11.3 to 21.9 mV), against 1.13 mV now |
+| Attempt | Change | Trip rising at the crossing | Trip sigma, 16 samples | Other figures | Outcome |
+|---|---|---|---|---|---|
+| 1 | lvt threshold pair of the signal pair's size | no trip | | pair 31 to 73 mV from triode at tt | not adopted |
+| 2 | as 1, loads of 90 and 70 um | no trip | | rising trip 4.1 to 15.5 mV over the corners | not adopted |
+| 3 | standard threshold pair of 200 and 400 um, weak inversion | 7.9 and 8.4 mV | | | not adopted |
+| 4 | hysteresis current steered to vss while unarmed | 7.0 mV | | | not adopted |
+| 5 | mirror 12 um by 3 um, output stage 6 um by 3 um | 14.0 mV | | arm 6.5 ns later at 10 fC, walk 7.0 ns at tt | not adopted |
+| 6 | mirror 6 um by 1.5 um, output stage 3 um by 1.5 um | 12.9 mV | | ENC 1588 e at ss_1v62_85C, a solver artefact (see below) | not adopted |
+| 7 | mirror 3 um by 0.75 um, output stage 1.5 um by 0.75 um | 13.3 mV | 2.94 mV | ENC 1536 e | not adopted |
+| 8 | attempt 6 on the gated cell | 12.9 mV | 2.01 mV | hysteresis read 0.7 mV at the crossing (the trip deck's fault below) | not adopted |
+| 9 | mirror and output stage nfet_01v8_lvt, 3 um by 3 um and 1.5 um by 3 um | 13.3 mV | 1.64 mV | 14.3 to 16.1 mV at the corners | not adopted |
+| 10 | 8.1 kOhm under both loads, lifting them by 123 mV | 13.5 mV | 1.85 mV | 14.3 to 16.1 mV at the corners | not adopted |
+| 11 | loads 189 um, threshold pair 85 um by 3.5 um, first-stage tails 16 um by 4 um | 12.8 mV | 1.42 mV | walk 0.53 ns, arm lead 8.3 ns at tt | not adopted |
+| 12 | as 11, threshold pair 60 um by 5 um, second stage 26 um by 2 um, output stage on 3 uA | 12.2 mV | 1.27 mV, estimate | trip 13.8 mV at tt, arm lead 5.8 ns at tt | not adopted |
+| 13 | as 11, threshold pair 120 um by 5 um, both pairs in two fingers, second stage 30 um by 2 um on 7.5 uA, output stage on 3 uA | 17.1 mV | 1.23 mV, estimate | arm lead 5.0 ns at tt | not adopted |
+| 14 | as 13 with the second stage 24 um by 2 um and the output stage as before | 15.6 mV | 1.32 mV | 14.3 to 16.2 mV at the corners, walk 0.50 to 0.71 ns, arm lead 7.4 to 10.6 ns, ENC as the cell before once checked against the transient (see below) | adopted |
 
-The trip points come from runs/arming_trip.sp on scratch copies of the cell, walk and ENC from `signoff sim` on scratch configurations, all schematic except the ENC, which has csa_core extracted. A fix needs a second stage that keeps its headroom at the crossing without a short mirror, and a look at how the comparator's noise reaches shaper_out.
+Attempts 1 to 7 predate the gated cell. Attempts 8 to 14 come from scratch copies of the cell: trips from runs/arming_trip.sp (schematic, the crossing as a corner of a scratch configuration, the same as `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`), the estimates from the sensitivity deck, arm lead and walk of 11 from the walk bench and of 12 and 13 from a scratch timing deck at tt (extracted core). Attempt 14 is the cell as committed, with every figure from the runs named in Records and Figures at the corners.
 
 ### The trip deck ran into the stuck timer
 
-A 40 us triangle read a falling trip of 20 mV, above the rising one, because the stuck timer had dropped arm on the way up. The falling trip is now taken on a short ramp down from 25 mV. runs/arming_trip.sp, tt_1v80_27C, schematic.
+A 40 us triangle read a falling trip of 20 mV, above the rising one, because the stuck timer had dropped arm on the way up. The falling trip was then taken on an 8 mV/us ramp down from 25 mV. At ff, 1.62 V, 85 C the timer ends after 2.0 us, before that ramp reached the trip, so every cell read 12.2 mV falling there, and attempt 6 showed 0.7 mV of hysteresis. The ramp now starts at 20 mV and falls at 10 mV/us, and reaches 5 mV 1.6 us after arming. runs/arming_trip.sp, schematic.
+
+### A 1 pC hit fired out twice
+
+out was arm and fire, and a 1 pC hit keeps arm high for 1.0 to 1.5 us while the CFD crosses twice in the pulse's tail, so out fired 64 and 538 ns after the hit at tt (overload_first_pulses = 2 at every corner). arm itself stays at the rail through the pulse at every corner, so gating by arm alone cannot separate the two. The spent latch described under Arming now lets only the first fire through. Overload bench, four corners, extracted core.
+
+### The gating latch set itself on the rising edge of fire
+
+The first gate held seen in a NOR latch set by fire and spent in a latch set by seen and fire_b. At ff_1v98_m20C seen rose before fire_b had fallen, spent was set while fire was still high, and out never rose for 10 fC (channel, walk and leakage missed there). Setting seen through fire_b did not cure it: the NAND that set seen switches with fire_b near vdd minus a pfet threshold while the nfet on fire_b in spent's set path still conducts, so out fell 0.5 ns after rising at 20 fC and did not rise at 40 and 100 fC. At ss_1v62_m20C the start-up bench's 5 ns steps also let the NAND latch flip with fire low. seen is now a precharged node whose output rises through a weak pull-up into a pfet capacitor, 7 to 16 ns after fire, and holds no state of its own. Scratch probes with the latch nodes saved, extracted core.
+
+### The ENC rise of the sixth mirror came from the solver
+
+Attempt 6 raised ENC at ss_1v62_85C from 1536 to 1588 e. Both cells were compared at ss_1v62_85C on scratch configurations, with the core extracted.
+
+| Figure | Cell before this revision | Attempt 6 |
+|---|---|---|
+| ENC, noise bench | 1536.1 e | 1588.1 e |
+| gain_1fc_mv | 4.7601 | 4.7601 |
+| output noise, noise_shares | 1164 uV | 1203 uV |
+| share of csa_core / csa / shaper / bias | 35.0 / 19.8 / 43.9 / 1.32 % | 37.0 / 20.9 / 40.8 / 1.26 % |
+| share of cfd / arming | 0.027 / 0.024 % | 0.025 / 0.023 % |
+| armed, arm, sum_p, sum_n after 40 us of transient | 56.0 mV, 0.6 uV, 430.9 mV, 388.6 mV | 13.3 mV, 0.6 uV, 430.9 mV, 388.6 mV |
+
+The rest states from the transient equal the operating point, and outside the arming cell no node of the operating point moved. In power, the noise of every csa_core and csa device rose by 13 % and the shaper's own noise did not, while the spectrum differed only from 0.3 to 20 MHz (up to 5 % in amplitude). csa_out's AC response to the injection rose by up to 10 % over the same band, also with the arming cell's input held by a 1 GOhm and 1 uF filter and with its bias line held by 1 uF, which leaves no path from the cell to the CSA. The cell before this revision gives the same response when its own netlist is solved with pivrel 0.5 or with KLU, and its noise bench with pivrel 0.5 gives 1588.1 e.
+
+The noise bench's answer therefore depends on the sparse solver's pivot order, which moves with values anywhere in the netlist. The 1 fC pulse from the transient decides which answer is right. The step response computed from the same AC solution gives 4.763 mV for the cell before this revision, against 4.760 mV from the transient, and 5.124 mV for attempt 6. The rise was not noise of the comparator.
+
+The same two answers occur at every corner (scratch noise bench with an AC run and the 1 fC transient added, pivrel of 0.001, 0.01 and 0.1, extracted core). The percentage gives how far the 1 fC peak computed from the AC solution lies above the transient's.
+
+| Corner | ENC where AC and transient agree within 0.2 % | ENC where they do not | Cell before, bench | Final cell, bench |
+|---|---|---|---|---|
+| tt_1v80_27C | 1359.0 e | 1393.8 e (5.5 % high) | 1358.9 e | 1393.8 e |
+| ss_1v62_85C | 1536.1 e | 1588.1 e (7.7 % high) | 1536.1 e | 1588.1 e |
+| ss_1v62_m20C | 1133.5 e | 1148.4 e (3.0 % high) | 1133.5 e | 1148.4 e |
+| ff_1v98_m20C | 1259.3 e | 1282.3 e (3.9 % high) | 1282.3 e | 1259.3 e |
+
+The final cell gives the agreeing answer of the cell before at tt, ss_1v62_m20C and ff_1v98_m20C under other pivot settings (1359.0, 1133.6 and 1259.3 e). At ss_1v62_85C none of the nine settings tried (pivrel 0.0001 to 1) gave it the agreeing answer. The cell before takes the disagreeing answer at ff_1v98_m20C in the bench as it stands, so its 1282 e there is 1259 e once checked against the transient. A 0.01 um2 change of three junction areas in the arming cell moved the final cell's bench figure at ff_1v98_m20C from 1282.4 to 1259.3 e.
 
 ### Poly resistor sheet value
 

@@ -17,7 +17,7 @@ xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 a
 xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 ad=17.4 ps=241.16 pd=120.58
 
 * loads, as high as the threshold pair's headroom at 1.62 V allows
-* the drop also keeps the second stage's pair out of triode at ff, 1.62 V, 85 C, where its mirror needs 0.66 V
+* the drop also keeps the second stage's pair out of triode at ff, 1.62 V, 85 C, where its mirror needs 0.69 V
 xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=189
 xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=189
 

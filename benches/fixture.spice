@@ -1,6 +1,6 @@
 * the channel with its bench: strip, injection, reference, threshold and loads
 .include ../spice/channel.spice
-.param amp=0 tedge=100n amp2=0 tedge2=1 ileak=0 ramp=0
+.param amp=0 tedge=100n amp2=0 tedge2=1 ileak=100p ramp=0
 
 xdut in thr iref shaper_out out vdd vss channel
 vss vss 0 0
@@ -9,6 +9,9 @@ vss vss 0 0
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 5u {vdd})
 
 * gem strip, with its leakage drawn out of the input
+* the strip always leaks a little. at zero current mf rests at exactly zero vds, where the kit's
+* model takes its small-signal stamp in either orientation by the sign of a rounding residue, and
+* .ac and .noise then move by up to 5 % with the solver's pivot order. 100 pA sets the orientation.
 cstrip in vss 20p
 ileak in vss dc {ileak}
 

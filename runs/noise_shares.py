@@ -13,7 +13,8 @@ from measure.benches import ChargeRun  # noqa: E402
 from measure.figures import ELECTRON_FC, pulse_peak  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
-PARTS = {"1overf", "id", "igb", "rd", "rs", "rg", "igs", "igd", "ibd", "ibs", "corl", "corl_sq"}
+# a device's total is followed by its parts, which must not be summed again
+PARTS = {"1overf", "id", "igb", "rd", "rs", "rg", "igs", "igd", "ibd", "ibs", "corl", "corl_sq", "rbdb", "rbpb", "rbpd", "rbps", "rbsb"}
 
 # groups of the ENC budget, first match wins, on block.device
 RULES = [
@@ -67,11 +68,12 @@ def read_totals(path):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
+        last = name.split(".")[-1] if name else None
         if name is None:
             total = value
-        elif name.split(".")[-1] == "1overf":
+        elif last == "1overf" or last.endswith("_1overf"):
             flicker += value**2
-        elif name.split(".")[-1] not in PARTS and not name.endswith("_thermal"):
+        elif last not in PARTS and not last.endswith("_thermal"):
             devices[name] = value**2
     if not total or not devices:
         raise MeasureError(f"{path}: no noise totals")

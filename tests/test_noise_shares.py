@@ -15,7 +15,11 @@ onoise_total.m.xdut.xcore.x1.msky130_fd_pr__pfet_01v8 = 1.2000000000e-03
 onoise_total.m.xdut.xcore.x1.msky130_fd_pr__pfet_01v8.id = 1.1000000000e-03
 onoise_total.m.xdut.xcore.x1.msky130_fd_pr__pfet_01v8.1overf = 4.0000000000e-04
 onoise_total.r.xdut.xshaper.xr1.rbody = 1.0000000000e-03
+onoise_total.m.xdut.xcore.x1.msky130_fd_pr__pfet_01v8.rbdb = 1.0000000000e-05
 onoise_total.m.xdut.xcsa.xmld.msky130_fd_pr__pfet_01v8 = 6.0000000000e-04
+onoise_total.r.xdut.xshaper.xr1.rhead = 1.0000000000e-04
+onoise_total.r.xdut.xshaper.xr1.rhead_1overf = 3.0000000000e-05
+onoise_total.r.xdut.xshaper.xr1.rhead_thermal = 9.0000000000e-05
 """
 
 
@@ -36,9 +40,9 @@ def test_totals_count_each_device_once(tmp_path):
     path.write_text(TOTALS)
     total, devices, flicker = noise_shares.read_totals(path)
     assert total == pytest.approx(2e-3)
-    assert len(devices) == 3
-    assert sum(devices.values()) == pytest.approx((1.2e-3) ** 2 + (1e-3) ** 2 + (0.6e-3) ** 2)
-    assert flicker == pytest.approx((0.4e-3) ** 2)
+    assert len(devices) == 4
+    assert sum(devices.values()) == pytest.approx((1.2e-3) ** 2 + (1e-3) ** 2 + (0.6e-3) ** 2 + (0.1e-3) ** 2)
+    assert flicker == pytest.approx((0.4e-3) ** 2 + (0.03e-3) ** 2)
 
 
 def test_missing_or_empty_totals_fail(tmp_path):

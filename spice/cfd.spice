@@ -15,8 +15,10 @@ xref_c vref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the switch opens while arm is high, so a pulse above the threshold (a 1 pC overload too) never reaches the average
 xavg_inv_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xavg_inv_p arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xavg_sw shaper_out arm_b avg_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xavg_r1 avg_in avg1 vss sky130_fd_pr__res_high_po w=0.35 l=360
+* the switch sits behind the first segment, because its channel charge at arm's edge put a
+* 0.5 mV step on shaper_out near the top of a 10 fc pulse at ff_1v98_m20c
+xavg_r1 shaper_out avg_in vss sky130_fd_pr__res_high_po w=0.35 l=360
+xavg_sw avg_in arm_b avg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xavg_r2 avg1 avg2 vss sky130_fd_pr__res_high_po w=0.35 l=360
 xavg_r3 avg2 avg3 vss sky130_fd_pr__res_high_po w=0.35 l=360
 xavg_r4 avg3 avg vss sky130_fd_pr__res_high_po w=0.35 l=360

@@ -42,6 +42,11 @@ RULES = [
     ("xcsa.xrncp", "load"),
     ("xcsa.xmpb", "load"),
     ("xcsa.xrpf", "load"),
+    ("xcsa.xcpf*", "load"),
+    ("xcsa.xrcpf", "load"),
+    ("xcsa.xccpf", "load"),
+    ("xcsa.xmpd", "load"),
+    ("xcsa.xmnd", "load"),
     ("*", "rest"),
 ]
 GROUPS = ["csa_core", "cr_amplifier", "fold_sink", "r1", "load", "after_cr", "rest"]

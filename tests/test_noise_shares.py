@@ -31,6 +31,7 @@ def test_groups_of_known_devices():
     assert noise_shares.group_of("m.xdut.xshaper.xmpz.msky130_fd_pr__pfet_01v8_lvt") == "rest"
     assert noise_shares.group_of("m.xdut.xcsa.xmsk.msky130_fd_pr__nfet_01v8") == "fold_sink"
     assert noise_shares.group_of("m.xdut.xcsa.xmld.msky130_fd_pr__pfet_01v8") == "load"
+    assert noise_shares.group_of("r.xdut.xcsa.xrcpf.rbody") == "load"
     assert noise_shares.group_of("m.xdut.xcsa.xmcas.msky130_fd_pr__nfet_01v8") == "rest"
     assert noise_shares.group_of("m.xdut.xarming.xin_s.msky130_fd_pr__pfet_01v8_lvt") == "rest"
 

@@ -35,7 +35,7 @@ xmpz2 vg vgf csa_ls csa_ls sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5
 * share falls. xa0s's headroom at ss, 1.62 V, -20 C sets that swing (cr_out reaches 0.3 V at 100 fC).
 xc1a vg cr_out sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28
 xc1b vg cr_out sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28
-xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=55.493
+xr1 vg cr_out vss sky130_fd_pr__res_high_po w=0.35 l=54.72
 
 * cr amplifier, lvt pair at vcr
 xpt0 t0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=12 as=24.36 ad=24.36 ps=176.06 pd=176.06
@@ -88,7 +88,7 @@ xb1c n1o nc1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb1z nc1 y vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * first pole, on a native capacitor that stays in inversion over the whole swing
-xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=12.066
+xra y p1 vss sky130_fd_pr__res_high_po w=0.35 l=11.90
 xcp1 vss p1 vss vss sky130_fd_pr__nfet_03v3_nvt w=260 l=0.9 nf=4 as=18.85 ad=18.85 ps=130.58 pd=130.58
 
 * second follower
@@ -103,7 +103,7 @@ xb2c n2o nc2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb2z nc2 z vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * second pole, native as the first
-xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=12.066
+xrb z p2 vss sky130_fd_pr__res_high_po w=0.35 l=11.90
 xcp2 vss p2 vss vss sky130_fd_pr__nfet_03v3_nvt w=260 l=0.9 nf=4 as=18.85 ad=18.85 ps=130.58 pd=130.58
 
 * third follower, driving rin into the output stage's virtual ground
@@ -119,11 +119,11 @@ xb3c n3o nc3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xb3z nc3 p3 vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * third pole, rf of four units with c3
-xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=5.963
-xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
-xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
-xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.632
-xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.632
+xrin p3 fo vss sky130_fd_pr__res_high_po w=0.69 l=5.880
+xrf1 fo f1 vss sky130_fd_pr__res_high_po w=0.69 l=3.581
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.69 l=3.581
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.69 l=3.581
+xrf4 f3 shaper_out vss sky130_fd_pr__res_high_po w=0.69 l=3.581
 xc3 fo shaper_out sky130_fd_pr__cap_mim_m3_1 w=23.77 l=23.77
 
 * output stage, inverting, baseline set by vvg

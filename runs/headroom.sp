@@ -12,7 +12,7 @@ set devices = ( m1:xcore.xm1.msky130_fd_pr__pfet_01v8
 + load_cascode:xcsa.xmlc.msky130_fd_pr__pfet_01v8
 + follower:xcsa.xmls.msky130_fd_pr__nfet_03v3_nvt
 + follower_sink:xcsa.xmlk.msky130_fd_pr__nfet_01v8
-+ cr_sink:xshaper.xa0s.msky130_fd_pr__nfet_01v8
++ cr_sink:xshaper.xa0s.msky130_fd_pr__nfet_g5v0d10v5
 + cr_source:xshaper.xps0.msky130_fd_pr__pfet_01v8
 + arm_shaper:xarming.xin_s.msky130_fd_pr__pfet_01v8_lvt
 + arm_avg:xarming.xin_avg.msky130_fd_pr__pfet_01v8_lvt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added findings 10 to 12, which held for the plan and were checked by simulation during the first cut. A review of the first cut as built, with its inner nodes probed and the channel driven as a detector drives it, and a further reading of the revision that followed, added findings 13 to 24. The revision answers them, and each is covered by a row of the signoff run or by a recorded run.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added findings 10 to 12, which held for the plan and were checked by simulation during the first cut. A review of the first cut as built, with its inner nodes probed and the channel driven as a detector drives it, and a further reading of the revision that followed, added findings 13 to 24. A review of the channel once its corners had closed, with its noise divided device by device and every printed figure of its benches read, and a reading of the revision that answered it, added findings 25 to 32. Each revision answers its findings, and each finding is covered by a row of the signoff run or by a recorded run.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,43 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - moderate
      - Mf and Mpz of 100 um2 each (W 20 um, L 5 um).
      - own row inl_mismatch over 16 samples at tt
+   * - 25
+     - ENC missed at ss_1v62_85C (1536 e) because the input device took only 35 % of the output noise power there, against the CR amplifier 11 %, the fold sink 10 %, R1 9 %, the PMOS load 8 % and the stages after the CR network 23 %.
+     - serious
+     - Pole-zero ratio N = 2, a wider CR pair with a long lvt mirror and a thick-oxide second stage, more gain ahead of the poles on native pole capacitors, a fold sink over 0.47 V of degeneration and a PMOS load at L = 2 um with bias generators that track the corner.
+     - enc row at every corner; noise_shares by budget group at tt_1v80_27C and ss_1v62_85C in make records
+   * - 26
+     - A 1 pC hit fired out twice at every corner (64 and 538 ns after the hit at tt_1v80_27C), which the overload bench printed as overload_first_pulses = 2 and no row judged.
+     - serious
+     - out fires once for each arm period. A latch in the arming cell, set once the first fire ends and cleared by a low arm, gates out.
+     - own row overload_once at every corner; the overload row (a 10 fC hit 5 us later fires once) stays
+   * - 27
+     - The peaking row held by 0.08 ns at ff_1v98_m20C and 0.23 ns at ss_1v62_85C, so any change to a time constant could break it.
+     - moderate
+     - The third pole on a native capacitor behind a fourth follower was tried and cost 165 e at ss_1v62_85C, so it was not taken. The time constants are centred between the extremes instead, which leaves about 0.7 ns at each end.
+     - peaking row at every corner; make crossings
+   * - 28
+     - At ff, 1.62 V, 85 C the arming comparator tripped at 6.6 mV for a 15 mV thr, so 1.5 fC fired.
+     - serious
+     - Longer loads keep the second stage's pair out of triode at that crossing, a larger threshold pair and more second-stage current hold the trip spread, and the mirror is unchanged.
+     - make crossings (channel bench at the seven crossings); arming_trip runs of make records at tt_1v80_27C over 16 samples and at the crossing
+   * - 29
+     - The first noise budget (1200 e) could not be reached by its levers, which taken to their limits leave about 1440 e.
+     - serious
+     - A target of 1300 e with N = 2 as the main step. The channel reaches 1344 e at ss_1v62_85C, so the aim is not met there, and its attempts are recorded in the design notes.
+     - enc row; noise_shares at ss_1v62_85C
+   * - 30
+     - The peaking-margin step had no working lever, because a faster CSA widens the spread and neither C1 nor C3 can hold a MOS capacitor in inversion.
+     - serious
+     - The third-pole move was tried as the budget proposed and costs 165 e, so the margin comes from centring the time constants (finding 27).
+     - peaking row; make crossings
+   * - 31
+     - The headroom limits were placed at the wrong crossings, and were read at rest only.
+     - moderate
+     - The headroom run reads every listed device at rest and over a 100 fC pulse at ss, 1.62 V, -20 C and at ff, 1.62 V, 85 C.
+     - headroom run of make records at both crossings
+   * - 32
+     - The 52 e rise of the earlier arming attempt was blamed on the comparators' loading of shaper_out, which carries 0.02 to 0.03 % of the noise power.
+     - moderate
+     - The comparison found the gain and the rest states unchanged outside the arming cell. The rise came from the noise analysis itself. Mf rests at exactly zero Vds, where the kit's model takes its small-signal stamp in either orientation by the sign of a rounding residue, so .noise and .ac had two solutions about 3 % apart and the pivot order chose one. The bench fixture now draws 100 pA of strip leakage, which fixes the orientation.
+     - noise bench at every corner; the check of .ac against a transient sine recorded in the channel notes

@@ -208,6 +208,8 @@ The same two answers occur at every corner (scratch noise bench with an AC run a
 
 The final cell gives the agreeing answer of the cell before at tt, ss_1v62_m20C and ff_1v98_m20C under other pivot settings (1359.0, 1133.6 and 1259.3 e). At ss_1v62_85C none of the nine settings tried (pivrel 0.0001 to 1) gave it the agreeing answer. The cell before takes the disagreeing answer at ff_1v98_m20C in the bench as it stands, so its 1282 e there is 1259 e once checked against the transient. A 0.01 um2 change of three junction areas in the arming cell moved the final cell's bench figure at ff_1v98_m20C from 1282.4 to 1259.3 e.
 
+The cause was found afterwards in Mf, which rests at exactly zero Vds, where the kit's model takes its small-signal stamp in either orientation by the sign of a rounding residue (channel notes, "The noise analysis had two solutions"). The bench fixture now draws 100 pA of strip leakage, Mf carries a definite current, and the noise bench gives one answer, which agrees with the transient.
+
 ### Poly resistor sheet value
 
 res_high_po is near 325 Ohm a square in the kit models, not 1 kOhm, so the 5 us average takes 1.3 MOhm in four 360 um segments into 3.9 pF. The kit also gives res_high_po no mismatch, so resistor loads add nothing to the offsets above.

@@ -64,7 +64,9 @@ The solve is checked against an independent one. The noise of one sink resistor 
 | as built | 1536.1 e | 0.925, bad | 1588.1 e (pivrel 1e-2 and 0.3) |
 | this revision | 1505.3 e | 0.933, bad | 1546.3 e (pivrel 1e-2 and 0.1) |
 
-The as-built 1536 e is therefore a bad solve, and the channel as built gives 1588 e. The same error explains the 52 e that the earlier arming mirror (6 um by 1.5 um, commit f9e1283) seemed to add at ss_1v62_85C. With that mirror and the rest as built, the noise bench as it stands gives 1588.1 e and passes the check, and the settings that fail it give 1536.1 e, with the same 1 fC gain (4.7601 mV/fC). The mirror therefore costs no ENC.
+With that mirror and the rest as built, the noise bench as it stands gives 1588.1 e and passes this check, and the settings that fail it give 1536.1 e, with the same 1 fC gain (4.7601 mV/fC), so the 52 e that the earlier arming mirror (6 um by 1.5 um, commit f9e1283) seemed to add at ss_1v62_85C came from the solve and not from the mirror.
+
+This check took the wrong solution as the good one. The KLU sweep is linearised at its own operating point, in which Mf sits at zero Vds with a residue of either sign, and the two solutions come from the two orientations of Mf's small-signal stamp (channel notes, "The noise analysis had two solutions"). A transient sine and a sweep over strip leakage from 10 pA to 10 nA both agree with the lower solution, so the as-built 1536 e stands, and the figures marked checked below are the upper solution, 40 to 50 e above the consistent figure at ss_1v62_85C. Their order between attempts stands. The bench fixture now draws 100 pA of strip leakage, which leaves one solution.
 
 ## Figures
 
@@ -185,8 +187,8 @@ The revision drives csa_ls from a follower, halves Cpz, keeps the cascode near 5
 
 **10 fC peaking decided by the arm kick.** At ff_1v98_m20C the 10 fC pulse arms at its top (arm rises at 140.75 ns, 0.5 ns after the peak), and the avg switch that arm opens kicks shaper_out down by 0.3 mV. The top then has two maxima 1.5 ns apart that differ by 0.1 %, and the pulse bench takes whichever is higher, 39.64 or 41.14 ns. Changes of 0.1 % in the shape flip it (attempts 6 to 8, scratch/kick.sp). The adopted netlist gives 41.14 ns.
 
-**Noise bench solve.** Comparisons between attempts were first made with `pivrel=1e-2`, which passed the check for the as-built netlist and failed it for attempt 3 (1516 against 1558 e). No single solver setting passes for every netlist, so every ENC at ss_1v62_85C quoted above is checked or marked unchecked.
+**Noise bench solve.** Comparisons between attempts were first made with `pivrel=1e-2`, which passed the check for the as-built netlist and failed it for attempt 3 (1516 against 1558 e). No single solver setting passes for every netlist, so every ENC at ss_1v62_85C quoted above is checked or marked unchecked. The cause was found afterwards, and the checked figures are the upper of the two solutions (see the section on the noise solve).
 
 ## Open items
 
-The pair and the bias give 676 e of the checked 1546 e at ss_1v62_85C, against the 587 e that the revision's budget allots them (sink 400, load 350, rest 250 e). The sink and the load are held by the two crossings: the sink by its 0.47 V of degeneration and xmpn's headroom at 1.62 V, the load by the 0.39 V left above csa_out's 100 fC peak at ff, 1.62 V, 85 C. Even at the budget the channel would read about 1509 e checked, so the ENC row needs the shaper's part of the revision as well. The noise bench's solve is not checked in CI, so its figure at ss_1v62_85C can read 40 to 50 e low. Mismatch of Mf against Mpz is sampled only through the inl_mismatch row (0.30 to 0.51 % over 16 samples).
+The pair and the bias give 676 e of the 1546 e at ss_1v62_85C (upper solution), against the 587 e that the revision's budget allots them (sink 400, load 350, rest 250 e). The sink and the load are held by the two crossings: the sink by its 0.47 V of degeneration and xmpn's headroom at 1.62 V, the load by the 0.39 V left above csa_out's 100 fC peak at ff, 1.62 V, 85 C. Even at the budget the channel would read about 1509 e checked, so the ENC row needs the shaper's part of the revision as well. The noise bench's two solutions are removed by the fixture's 100 pA of strip leakage (channel notes). Mismatch of Mf against Mpz is sampled only through the inl_mismatch row (0.30 to 0.51 % over 16 samples).

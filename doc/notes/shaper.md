@@ -108,7 +108,7 @@ Attempt 8 gave INL of 1.64 % at ff_1v98_m20C, and attempts 8 and 9 peaked from 3
 
 **N = 2 alone.** Eight Cpz units load csa_out with 0.6 pF more, so the CSA's rise grows from about 8 to 11 ns at ss_1v62_85C and the peak falls by 7 % there once the time constants are trimmed back into the window. R1's share fell from 468 to 353 e, but the stages after the CR network rose from 741 to 806 e and the CR amplifier stayed at 499 e, so ENC at ss_1v62_85C fell only from 1588 to 1569 e (attempt 6). N = 2 pays more once the later stages are quiet. Against attempt 11 it gains 21 e at ss_1v62_85C, 25 e at ss_1v62_m20C and 31 e at ff_1v98_m20C and narrows the peaking ratio, and it loses 22 e at tt_1v80_27C.
 
-**ENC moved with netlist changes that do not touch the signal.** A 1 MOhm resistor and 1 fF capacitor on a node of their own, added to the shaper, took the noise bench at ss_1v62_85C from 1536 to 1588 e. The AC transfer to shaper_out at 1 MHz came out 274.9 or 303.0 kV/A depending on pivoting, against 293.0 kV/A from a 14 us transient with a 1 MHz sine (scratch decks, not kept), and the two noise figures are those two solutions. The CFD's decide and latch nodes rest at an AC gain near 1e10 V/A, which leaves the channel's matrix ill-conditioned. With 100 kOhm across latch_a and latch_d and 1 MOhm from decide to vss in a scratch copy of the noise bench, a shaper with and without the extra node gives one figure (1393.0 and 1392.7 e, schematic core), and that figure is the upper solution (1588 e for the shaper before this revision). The ENC attempts above come from that copy. The adopted shaper lands on the same branch in the noise bench at ss_1v62_85C and ff_1v98_m20C, 29 e low at tt_1v80_27C and 14 e high at ss_1v62_m20C.
+**ENC moved with netlist changes that do not touch the signal.** A 1 MOhm resistor and 1 fF capacitor on a node of their own, added to the shaper, took the noise bench at ss_1v62_85C from 1536 to 1588 e. The AC transfer to shaper_out at 1 MHz came out 274.9 or 303.0 kV/A depending on pivoting, against 293.0 kV/A from a 14 us transient with a 1 MHz sine (scratch decks, not kept), and the two noise figures are those two solutions. The CFD's decide and latch nodes rest at an AC gain near 1e10 V/A, which leaves the channel's matrix ill-conditioned. With 100 kOhm across latch_a and latch_d and 1 MOhm from decide to vss in a scratch copy of the noise bench, a shaper with and without the extra node gives one figure (1393.0 and 1392.7 e, schematic core), and that figure is the upper solution (1588 e for the shaper before this revision). The ENC attempts above come from that copy. The adopted shaper lands on the same branch in the noise bench at ss_1v62_85C and ff_1v98_m20C, 29 e low at tt_1v80_27C and 14 e high at ss_1v62_m20C. The cause was found afterwards in Mf, which rests at exactly zero Vds, where the kit's model takes its small-signal stamp in either orientation (channel notes, "The noise analysis had two solutions"). The lower solution is the consistent one, so the attempts below, all taken on the upper one, read 2 to 4 % above their consistent figures, and their order stands. The bench fixture now draws 100 pA of strip leakage, which leaves one solution, and the latch regularisation is no longer needed.
 
 **Wider pair, same mirror.** Doubling the CR pair's width and 1.5 times its tail current with the old nfet_01v8 mirror of w = 4 um, l = 2 um put n0d at 1.24 V at tt_1v80_27C and the pair 54 mV from triode at ss_1v62_m20C, moved the offset to -16 mV, and cut the gain at ss_1v62_85C by 3 % (scratch operating point and noise bench). A first long lvt mirror (l = 6 um over 4 um of poly) left -24 mV of offset at ss_1v62_85C. The mirror is l = 4 um over 2 um of poly now, with the thick-oxide second stage matched to its gate level.
 
@@ -125,6 +125,5 @@ Attempt 8 gave INL of 1.64 % at ff_1v98_m20C, and attempts 8 and 9 peaked from 3
 ## Open items
 
 - ENC is 1418 e at ss_1v62_85C (1253 e at tt_1v80_27C), with the CR amplifier at 339 e, R1 at 305 e and the stages after the CR network at 599 e. The largest single items left in the shaper are the pole resistors (154 and 173 e), the output stage's pair (160 and 166 e) and the second and third followers' pairs (141 to 146 e each).
-- The noise bench's figure depends on the CFD latch's small-signal state at the operating point (see above). Until the latch rests clear of it, a change anywhere in the channel can move ENC by about 3 %.
 - The peaking ratio is 1.46. Moving the third pole onto a MOS capacitor costs about 165 e at ss_1v62_85C (attempt 10), so the margins stay near 0.5 ns.
 - The output stage's mirror (xaoo) is in triode at rest at ff, 1.62 V, 85 C. A wider mirror would fix it at some noise.

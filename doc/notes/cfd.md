@@ -210,6 +210,8 @@ The final cell gives the agreeing answer of the cell before at tt, ss_1v62_m20C 
 
 The cause was found afterwards in Mf, which rests at exactly zero Vds, where the kit's model takes its small-signal stamp in either orientation by the sign of a rounding residue (channel notes, "The noise analysis had two solutions"). The bench fixture now draws 100 pA of strip leakage, Mf carries a definite current, and the noise bench gives one answer, which agrees with the transient.
 
+With that fixture, the final channel with the arming cell before this revision and with the final cell gives 1194.1 and 1194.2 e at tt_1v80_27C, 1344.5 and 1344.5 e at ss_1v62_85C, 982.4 and 982.4 e at ss_1v62_m20C, and 1120.7 and 1120.8 e at ff_1v98_m20C (`signoff sim signoff/baofe.toml noise` at each corner, csa_core extracted, the older cell in a scratch worktree). The new cell moves ENC by under 0.01 % at every corner.
+
 ### Poly resistor sheet value
 
 res_high_po is near 325 Ohm a square in the kit models, not 1 kOhm, so the 5 us average takes 1.3 MOhm in four 360 um segments into 3.9 pF. The kit also gives res_high_po no mismatch, so resistor loads add nothing to the offsets above.

@@ -3,7 +3,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -605,14 +605,35 @@ def extract(folder):
         k_out=out_flicker,
         e_out=math.sqrt(out_white),
     )
+    parameters, correction = calibrate(parameters, fit_pulse, large, folder)
     fits = [
         ("pole_zero_pct", 100 * (tau_zero / small_signal_reset - 1)),
+        ("cascade_gain_correction_pct", 100 * (correction - 1)),
         ("csa_ac_fit_log_rms", csa_rms),
         ("csa_pulse_fit_rms_pct", 100 * csa_pulse_rms),
         ("shaper_low_fit_log_rms", low_rms),
         ("shaper_pulse_fit_rms_pct", 100 * shaper_rms),
     ]
     return parameters, fits
+
+
+def calibrate(parameters, fit_pulse, large, folder):
+    """The whole model set to the fit pulse's peak, and its limit fitted again on the large pulse.
+
+    The blocks are fitted one at a time, and the csa's one-pole rise leaves their product
+    short of the channel's peak by up to a few percent. The shaper's gain takes up that
+    error at the fit charge, with the limit out of the way, and the limit is then set so that
+    the whole model gives the large pulse's peak. Returns the parameters and the gain's
+    correction as a ratio.
+    """
+    linear = replace(parameters, swing_shaper=NO_COMPRESSION_V)
+    peak, _ = model_pulse(linear, fit_pulse, folder, "calibrate_gain")
+    if peak <= 0 or fit_pulse.peak <= 0:
+        raise MeasureError("calibration needs two positive peaks")
+    correction = fit_pulse.peak / peak
+    linear = replace(linear, gain_shaper=linear.gain_shaper * correction)
+    big, _ = model_pulse(linear, large, folder, "calibrate_swing")
+    return replace(linear, swing_shaper=limiter_swing(big, large.peak)), correction
 
 
 def compare(parameters, folder):

@@ -1,5 +1,6 @@
 import math
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -278,3 +279,40 @@ def test_every_deck_names_its_fields():
     }
     for name, fields in expected.items():
         assert set(model.FIELD.findall((model.DECKS / name).read_text())) == fields, name
+
+
+# calibration of the whole model
+
+def injection(charge, t0=100e-9):
+    t = np.array([0.0, t0, t0 + 0.5e-9, t0 + 1e-9, model.STOP])
+    current = np.array([0.0, 0.0, 2 * charge / 1e-9, 0.0, 0.0])
+    return t, current
+
+
+def test_calibration_meets_the_fit_and_large_peaks(tmp_path):
+    # needs ngspice and build/model/channel.osdi; without them the test fails
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing"
+    base = parameters()
+    t, current = injection(25e-15)
+    probe = SimpleNamespace(t=t, current=current, t0=100e-9)
+    linear_peak, _ = model.model_pulse(base, probe, tmp_path, "linear")
+    fit = SimpleNamespace(t=t, current=current, t0=100e-9, peak=1.07 * linear_peak)
+    t_large, current_large = injection(150e-15)
+    large_probe = SimpleNamespace(t=t_large, current=current_large, t0=100e-9)
+    large_linear, _ = model.model_pulse(base, large_probe, tmp_path, "large_linear")
+    large = SimpleNamespace(t=t_large, current=current_large, t0=100e-9, peak=0.95 * 1.07 * large_linear)
+
+    calibrated, correction = model.calibrate(base, fit, large, tmp_path)
+    assert correction == pytest.approx(1.07, rel=1e-3)
+    assert calibrated.gain_shaper == pytest.approx(1.07 * base.gain_shaper, rel=1e-3)
+    assert model.model_pulse(calibrated, fit, tmp_path, "check_fit")[0] == pytest.approx(fit.peak, rel=2e-3)
+    assert model.model_pulse(calibrated, large, tmp_path, "check_large")[0] == pytest.approx(large.peak, rel=2e-3)
+
+
+def test_calibration_refuses_a_dead_fit_pulse(tmp_path):
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing"
+    t, current = injection(25e-15)
+    fit = SimpleNamespace(t=t, current=current, t0=100e-9, peak=0.0)
+    with pytest.raises(MeasureError, match="two positive peaks"):
+        model.calibrate(parameters(), fit, fit, tmp_path)

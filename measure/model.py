@@ -464,8 +464,11 @@ def deck_text(name, **values):
 
 
 def write_card(parameters, folder, name, c_det=None):
-    """The model card of a parameter set, as a file that a deck includes."""
-    path = Path(folder) / f"{name}_card.spice"
+    """The model card of a parameter set, as a file that a deck includes.
+
+    The path is absolute, because ngspice runs each deck from its own folder.
+    """
+    path = (Path(folder) / f"{name}_card.spice").resolve()
     path.write_text(parameters.model_line(c_det) + "\n")
     return path
 
@@ -490,7 +493,7 @@ def run_ngspice(deck, folder, name, outputs):
 
 def write_injection(t, current, folder, name):
     """An injection current as a PWL source line of its own file, which a deck includes."""
-    path = Path(folder) / f"{name}_injection.spice"
+    path = (Path(folder) / f"{name}_injection.spice").resolve()
     points = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in zip(t, current))
     path.write_text(f"iin in 0 pwl(\n{points}\n+ )\n")
     return path

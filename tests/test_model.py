@@ -1,5 +1,6 @@
 import math
 import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -242,6 +243,19 @@ def test_compiled_model_matches_its_transfer_functions(tmp_path):
     shaper = Shaper(SHAPER.gain, CSA.tau_reset, SHAPER.tau_cr, SHAPER.tau_ac, SHAPER.tau_rc, SHAPER.f_amp, SHAPER.q_amp)
     expected = np.max(model.block_output(shaper, grid, csa_out))
     assert peak == pytest.approx(expected, rel=0.005)
+    assert peak > 0
+
+
+def test_model_runs_in_a_folder_named_from_elsewhere(tmp_path, monkeypatch):
+    # make model-records names its folder relative to the project, while ngspice runs in that folder
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing"
+    (tmp_path / "records").mkdir()
+    monkeypatch.chdir(tmp_path)
+    t = np.array([0.0, 100e-9, 100.5e-9, 101e-9, model.STOP])
+    current = np.array([0.0, 0.0, 20e-6, 0.0, 0.0])
+    grid, shaper_out = model.run_model(parameters(), t, current, Path("records"), "pulse")
+    peak, _, _ = model.pulse_peak(grid, shaper_out, 100e-9)
     assert peak > 0
 
 

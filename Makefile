@@ -64,7 +64,8 @@ sim: venv gds
 clean:
 	rm -rf build
 
-# recorded design runs, outside CI: cpu time of one charge (extracted core and schematic), headroom,
+# recorded design runs, outside CI: cpu time of one charge (extracted core and schematic), idle current
+# of each block, headroom,
 # noise shares by budget group at tt and ss_1v62_85C, arming trip points over mismatch and at the
 # fast, hot, low-supply crossing, and the cfd offset run
 records: venv gds
@@ -72,6 +73,7 @@ records: venv gds
 	@grep "Total analysis time" build/records/charge_time/spec/charge_time/ss_1v62_m20C/run.log
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C --schematic --out build/records/charge_time_schematic | tail -n 1
 	@grep "Total analysis time" build/records/charge_time_schematic/spec/charge_time/ss_1v62_m20C/run.log
+	$(RUN) signoff sim runs/runs.toml block_current --corner tt_1v80_27C --out build/records/block_current | grep -v '^Not a sign-off'
 	$(RUN) signoff sim runs/runs.toml headroom --corner ss_1v62_m20C --schematic --out build/records/headroom_cold | head -n 1
 	$(RUN) signoff sim runs/runs.toml headroom --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --schematic --out build/records/headroom_hot | head -n 1
 	@for corner in tt_1v80_27C ss_1v62_85C; do \

@@ -212,6 +212,12 @@ The cause was found afterwards in Mf, which rests at exactly zero Vds, where the
 
 With that fixture, the final channel with the arming cell before this revision and with the final cell gives 1194.1 and 1194.2 e at tt_1v80_27C, 1344.5 and 1344.5 e at ss_1v62_85C, 982.4 and 982.4 e at ss_1v62_m20C, and 1120.7 and 1120.8 e at ff_1v98_m20C (`signoff sim signoff/baofe.toml noise` at each corner, csa_core extracted, the older cell in a scratch worktree). The new cell moves ENC by under 0.01 % at every corner.
 
+### The avg pair leaves saturation at the peak of a large pulse
+
+Once shaper_out stands far above avg the signal pair is fully steered, xin_avg carries the whole 8 uA into sum_n, and the threshold pair's share lands there too. sum_n then rises by about a quarter of a volt and sum_p falls by as much, so xin_avg keeps 25 mV over its Vdsat at the peak of a 100 fC pulse at ss, 1.62 V, -20 C and -39 mV at ff, 1.62 V, 85 C, against 516 and 278 mV at rest (runs/headroom.sp, schematic). xin_thr keeps 62 and 118 mV there. The comparator is fully tripped at that moment, so the trip points and the timing do not depend on it, but the review asked for 50 mV on every pair device.
+
+A pair of nfet_01v8_lvt diodes (w = 1 um, l = 0.5 um), connected anti-parallel between sum_p and sum_n so that they stay off near the trip, was tried first. It moved the margins at the peak only to 33 and -37 mV, because the diodes see 0.25 V of source bias and need about 0.5 V of difference to conduct, which is all the swing there is (the same headroom command on a scratch copy of the cell, not kept). It was not adopted. The swing is the loads' drop times the share of the tail that moves, so it falls with the load resistance, which is also the arming comparator's speed lever. The item stays listed until the first stage is rebuilt for a shorter arming delay.
+
 ### Poly resistor sheet value
 
 res_high_po is near 325 Ohm a square in the kit models, not 1 kOhm, so the 5 us average takes 1.3 MOhm in four 360 um segments into 3.9 pF. The kit also gives res_high_po no mismatch, so resistor loads add nothing to the offsets above.

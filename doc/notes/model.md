@@ -26,3 +26,4 @@ The model bench (measure/model.py) runs one ngspice deck on the transistor chann
 | The model's white output noise stayed flat to 10 GHz | ngspice's noise analysis of the compiled model does not filter a noise source on a node whose only equation is its own (a node with `ddt` and no tie to the input) | the later stages' noise enters the last RC pole, which the signal drives |
 | A series noise source written as a noisy node differentiated into the integrator gave no output noise | the same cause | the series noise is written as a current at the integrator with the power law of its capacitance, `flicker_noise` with exponents -1 and -2 |
 | The model's ENC read 5 % low | the shaper's stages after the CR network add noise at low frequency and above 30 MHz that no input-referred term follows | output terms (1/f and white at the last pole) are fitted with the input terms; the model's ENC then reads within 1 to 4 % of the noise bench |
+| `make model-records` stopped at its first sweep with "Could not find include file" once the decks had moved into model/ | the records name their folder relative to the project (build/records/...), the card's include was written with that relative path, and ngspice runs each deck from inside that folder; the model bench was not touched because signoff hands it an absolute run folder | the card and injection files are included by absolute path; a test runs the compiled model from a folder named relative to another working folder, and failed before the fix |

@@ -54,7 +54,7 @@ The revision set out from the budget below, with the channel before it at 1536 e
 
 The input core now takes 45.2 % of the output noise power at ss_1v62_85C and 46.1 % at tt_1v80_27C, against 35 % before. The largest single devices after M1 are the PMOS load (7.2 %), R1 (5.1 %) and the fold sink (3.0 %, with 1.9 % in each of its four degeneration resistors). Flicker noise is 2.4 % of the total.
 
-The attempts were made block by block on scratch copies and are recorded in full in the block notes: twelve at the shaper (notes/shaper.md, section Noise: N = 2, the CR amplifier, the CR stage's gain against the output stage's, the followers, the third pole on a native capacitor) and eight at the charge amplifier's sink, load and bias (notes/csa.md, section "Attempts at the ENC row"). The merged channel gave the figures above. Before the fixture's leakage fixed the noise analysis, each attempt was read on the upper of its two solutions, so the block notes' figures lie 2 to 4 % above the channel's and their order stands.
+The later attempts were made block by block on scratch copies and are recorded in full in the block notes: attempts 6 to 12 at the shaper (notes/shaper.md, section Noise: N = 2, the CR amplifier, the CR stage's gain against the output stage's, the followers, the third pole on a native capacitor) and eight at the charge amplifier's sink, load and bias (notes/csa.md, section "Attempts at the ENC row"). The merged channel gave the figures above. Before the fixture's leakage fixed the noise analysis, each attempt was read on the upper of its two solutions, so the block notes' figures lie 2 to 4 % above the channel's and their order stands.
 
 | Attempt | Change | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C | Run |
 |---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ The attempts were made block by block on scratch copies and are recorded in full
 | 3 | AC coupling made slower and the CR amplifier's offset cut, for the positive-hit rebound | 1543 e | 1762 e | 1291 e | 1415 e | `signoff sim signoff/baofe.toml noise` at the four corners, extracted core |
 | 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3, time constants trimmed | 1359 e | 1536 e | 1134 e | 1282 e | signoff run of that revision, extracted core |
 | 5, not adopted | C1 cut further to 6.85 um, R1 and Rin lengthened to match | 1354 e | 1541 e | 1109 e | 1247 e | `signoff sim` of pulse and noise on a scratch copy of the shaper, extracted core |
-| 6 to 17 | the shaper and CSA attempts of the block notes | | | | | block notes |
-| 18, adopted | N = 2 with C1 of two units, quieter CR amplifier with a thick-oxide second stage, native pole capacitors, stronger first follower, tracking sink, load and bias generators, lower CSA rest level, 100 pA of strip leakage in the fixture | 1194 e | 1345 e | 982 e | 1121 e | signoff run named above |
+| shaper 6 to 12, CSA 1 to 8 | the attempts of the block notes, each on one block | | | | | block notes |
+| adopted | N = 2 with C1 of two units, quieter CR amplifier with a thick-oxide second stage, native pole capacitors, stronger first follower, tracking sink, load and bias generators, lower CSA rest level, 100 pA of strip leakage in the fixture | 1194 e | 1345 e | 982 e | 1121 e | signoff run named above |
 
 The locked row is met at every corner. The revision's aim of 1300 e is missed at ss_1v62_85C by 45 e and stands in `signoff/pending` (enc_aim). The 1100 e stretch row is met only at ss_1v62_m20C. What limits each group is given with the budget: the fold sink and the load are held by their headroom at the two 1.62 V crossings (Records below), the stages after the CR network by the swing that cr_out has at ss_1v62_m20C and by INL at ff_1v98_m20C, and the third pole's move to a native capacitor behind a fourth follower cost 165 e at ss_1v62_85C (shaper attempt 10), so it was not adopted.
 

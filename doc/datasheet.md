@@ -161,5 +161,6 @@ Records from the model (`make model-records`, which fits the parameters again wi
 - ENC meets its row at every corner. The design's own aim of 1300 e is missed at ss_1v62_85C (1345 e), and the 1100 e stretch row is met only at ss_1v62_m20C. The attempts are in the design notes, section Noise.
 - The crossings of the specification's ranges outside the four corners are run once, outside CI (`make crossings`). The channel fires exactly once at 10 and 100 fC and never at 0 and 1.5 fC at all seven. Peaking misses at the two passives-against-transistors crossings (38.4 and 63.0 ns), which the plan expected, and stands in `signoff/pending` (design notes, section Crossings).
 - At the peak of a 100 fC pulse the arming comparator's pair device on avg leaves saturation at ff, 1.62 V, 85 C, where the comparator is fully tripped; it stands in `signoff/pending`.
+- out passes only the first fire of each arm period, so a second hit that arrives while arm is still high is lost: two 50 fC hits 100 and 125 ns apart give one out pulse at tt_1v80_27C, and two from 150 ns (scratch probe, schematic core). It stands in `signoff/pending`.
 - The model is linear apart from its output limit. The transistor channel's peak per fC at ff_1v98_m20C falls by about 3 % from 10 to 100 fC (51.5 and 499.5 mV in the model bench), which the model takes up in its calibration at 25 fC and its limit fitted at 150 fC.
 - The peaking time is fixed; a programmable peaking time is not built.

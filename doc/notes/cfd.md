@@ -62,7 +62,7 @@ All from the channel benches, `signoff sim signoff/baofe.toml overload channel w
 | 10 fC with 100 nA of leakage: pulses, peak change | 1, +0.85 % | 1, +2.42 % | 1, +2.04 % | 1, -0.79 % |
 | start-up: out edges from 50 to 100 us, hit at 100 us | 0, fires once | 0, fires once | 0, fires once | 0, fires once |
 
-At the six crossings of runs/crossings.toml (`signoff sim runs/crossings.toml channel`, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over 16 mismatch samples at tt_1v80_27C (`signoff sim signoff/baofe.toml walk channel --samples 16 --corner tt_1v80_27C`) walk spans 0.01 to 2.97 ns, arm leads out by 6.2 to 14.2 ns at 10 fC, and every sample gives exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC. Before this revision arm led by 13.4 ns at tt and 10.5 to 18.7 ns over the samples. The lead fell because the higher loads and the larger second stage, which hold the trip spread, slow the first stage. It stays above the 5 ns row.
+At the six crossings of runs/crossings.toml (`signoff sim runs/crossings.toml channel`, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over 16 mismatch samples at tt_1v80_27C (`signoff sim signoff/baofe.toml walk channel --samples 16 --corner tt_1v80_27C`) walk spans 0.01 to 2.97 ns, arm leads out by 6.2 to 14.2 ns at 10 fC, and every sample gives exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC. Before this revision arm led by 13.4 ns at tt and 10.5 to 18.7 ns over the samples. The arm lead fell because the higher loads and the larger second stage, which hold the trip spread, slow the first stage. It stays above the 5 ns row.
 
 Through the 1 pC hit arm rises once and stays at the rail until it falls 1.0 to 1.5 us after the hit, at all four corners (scratch overload probe with arm, fire and the latch nodes saved, extracted core, not kept). fire rises a second time 473 to 575 ns after the hit, and out stays low.
 

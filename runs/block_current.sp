@@ -39,10 +39,10 @@ cout out vss 20f
 set num_threads=1
 * a transient, since a failed operating point would pass silently
 tran 1n 1u 0 5n
+* one vector a block, so that a failed meas prints nothing rather than the last block's value
 foreach block bias core csa shaper cfd arming
-  meas tran idle avg i(v.xdut.v{$block}) from=0.5u to=1u
-  let idle_ua = idle*1e6
-  echo "{$block}_ua = $&idle_ua"
+  meas tran {$block}_a avg i(v.xdut.v{$block}) from=0.5u to=1u
+  print {$block}_a
 end
 meas tran total avg i(vdd) from=0.5u to=1u
 let total_ua = -total*1e6

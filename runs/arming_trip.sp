@@ -10,7 +10,10 @@ vcsa vdd ib_csa 0
 vsh vdd ib_sh 0
 vcfd vdd ib_cfd 0
 
-xdut shaper_out avg thr fire arm out ib_arm vdd vss arming
+xdut csa_out shaper_out avg thr fire arm out ib_arm vdd vss arming
+
+* csa_out at a rest level, well below the overload flag's trip
+vcore csa_out vss 1.1
 
 * rising trip on a 2 mV/us ramp, which also runs into the stuck timer, and falling trip on a 10 mV/us ramp
 * from 20 mV that ends 1.6 us after arming, before the timer does at every corner (2.0 us at ff, 1.62 V, 85 C)

@@ -14,7 +14,7 @@ xcore in in fold csa_out csa_ls vgf vdd_core vss csa_core
 xcsa fold csa_out csa_ls vgf vcr ib_csa vdd_csa vss csa
 xshaper csa_out csa_ls vgf vcr shaper_out ib_sh vdd_shaper vss shaper
 xcfd shaper_out avg arm fire ib_cfd vdd_cfd vss cfd
-xarming shaper_out avg thr fire arm out ib_arm vdd_arming vss arming
+xarming csa_out shaper_out avg thr fire arm out ib_arm vdd_arming vss arming
 cwcsa csa_out vss 20f
 cwsh shaper_out vss 40f
 cwavg avg vss 20f

@@ -1,4 +1,4 @@
-.subckt arming shaper_out avg thr fire arm out ib vdd vss
+.subckt arming csa_out shaper_out avg thr fire arm out ib vdd vss
 
 * bias mirror
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -53,41 +53,42 @@ xnor_p2 arm stuck nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58
 xnor_n1 arm armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnor_n2 arm stuck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* one pulse per arm period
-* seen is set by the first fire and spent by its end, so a second CFD crossing in the tail of a large pulse
-* finds out blocked. A low arm clears both as a level, not an edge.
+* overload flag
+* csa_out within about 0.15 V of vdd means the csa has left its loop, and the shaper then rises in a slow
+* hump that crosses the cfd again. the flag holds out low from about 0.25 us after csa_out reaches the rail
+* until about 0.5 us after it leaves, so the first pulse of the hit passes and the hump's crossing does not.
+xovl_np ovl_nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xovl_nd ovl_nref ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* rail detector
+* xovl_sense is a copy of the diode at the same source and well, so it carries the diode's current once
+* csa_out reaches the diode's source, about 0.12 V below vdd at every corner, and tens of picoamps at rest
+xovl_r vdd ovl_top vss sky130_fd_pr__res_high_po w=0.35 l=100
+xovl_d ovl_vb ovl_vb ovl_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xovl_ds ovl_vb ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xovl_sense ovl_det ovl_vb csa_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xovl_sink ovl_det ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xovl_b_n ovl_b ovl_det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xovl_b_p ovl_b ovl_det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* flag timer, charged while csa_out is near the rail and discharged at half that current
+xovl_up_src ovl_up ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xovl_up_sw ovl_tmr ovl_b ovl_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xovl_dn_sw ovl_tmr ovl_b ovl_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xovl_dn_src ovl_dn ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xovl_c ovl_tmr vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xblk1_n block_b ovl_tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xblk1_p block_b ovl_tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xblk2_n block block_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xblk2_p block block_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* enable = arm and not block
 xarm_inv_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xarm_inv_p arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xfire_inv_n fire_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xfire_inv_p fire_b fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-
-* seen, precharged while arm is low and discharged by fire
-* seen rises 7 to 16 ns after fire through a weak pull-up, long after fire_b has fallen, so the spent latch
-* is never set on the rising edge of fire. A latch in its place was set there at ff_1v98_m20C.
-xseen_pre seen_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_set seen_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xseen_b_cap seen_b vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xseen_p seen seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xseen_n seen seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xseen_cap vdd seen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* spent latch, set by seen and not fire
-xspent_b_p1 spent_b_mid seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xspent_b_p2 spent_b_mid fire_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xspent_b_p3 spent_b spent spent_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xspent_b_n1 spent_b seen spent_b_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xspent_b_n2 spent_b_stack fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xspent_b_n3 spent_b spent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xspent_p1 spent_mid arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xspent_p2 spent spent_b spent_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xspent_n1 spent arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xspent_n2 spent spent_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* enable = arm and not spent
 xenable_p1 enable_mid arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xenable_p2 enable spent enable_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xenable_p2 enable block enable_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xenable_n1 enable arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xenable_n2 enable spent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xenable_n2 enable block vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * out = enable and fire
 * enable settles long before fire rises, so the gating adds no delay to out's rising edge
@@ -99,6 +100,7 @@ xdrive_n out out_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps
 xdrive_p out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * estimated wire loads
+cw_csa csa_out vss 5f
 cw_thr thr vss 10f
 cw_arm arm vss 10f
 cw_out out vss 10f

@@ -5,7 +5,7 @@ xcore in in fold csa_out csa_ls vgf vdd vss csa_core
 xcsa fold csa_out csa_ls vgf vcr ib_csa vdd vss csa
 xshaper csa_out csa_ls vgf vcr shaper_out ib_sh vdd vss shaper
 xcfd shaper_out avg arm fire ib_cfd vdd vss cfd
-xarming shaper_out avg thr fire arm out ib_arm vdd vss arming
+xarming csa_out shaper_out avg thr fire arm out ib_arm vdd vss arming
 
 * estimated wire loads between blocks
 cwcsa csa_out vss 20f

@@ -34,7 +34,7 @@ The first stage's gain is about 3.7, and the threshold pair's headroom bounds it
 
 The stuck timer charges 0.39 pF from a 100 nA mirror while the comparator is armed and is reset as soon as it drops. After 2.0 to 3.2 us it holds arm low. The average then tracks shaper_out with arm low, until the comparator drops at the falling trip point and the timer is reset. After a supply ramp the comparator is armed because the average starts at zero, so arm is high for a few microseconds during the ramp and is then held low while the average charges, for about 25 us. A 1 pC pulse keeps arm high for about 1.3 us, well inside the timer.
 
-out is the NAND of fire and enable, where enable is arm and not spent. A 1 pC pulse holds arm high for one clean period, but the CFD crosses again in its tail (fire at 64 and 538 ns after the hit at tt, 76 and 575 ns at ss_1v62_85C), so the gate needs a memory of the first decision. The node seen_b is precharged high while arm is low and discharged by fire, and seen follows it through a weak pull-up 7 to 16 ns later (ff_1v98_m20C to ss_1v62_85C). The spent latch is set by seen and not fire, which happens when the first fire ends, and it removes enable until arm falls. A low arm clears both as a level. fire drives the NAND directly, and enable settles long before fire rises, so out's rising edge keeps the timing of the ungated cell.
+out is the NAND of fire and enable, where enable is arm and not block, so the CFD passes each crossing made while arm is high. A hit of 0.5 pC or more drives csa_out to within 0.1 V of its rail, and while it sits there the shaper rises in a slow hump that the CFD crosses a second time, 0.6 to 0.75 us after a 1 pC hit. The overload flag removes that crossing. An lvt pfet diode on 1.2 uA has its source 0.12 V below vdd through 100 kOhm, and a copy of it with its source on csa_out and its gate on the diode's gate conducts once csa_out reaches that level. ovl_det then rises with csa_out 0.18 to 0.20 V below vdd at the four corners and at ff, 1.62 V, 85 C (a DC sweep of csa_out on the cell, schematic), while a 100 fC hit leaves csa_out 0.3 V or more below the trip at the four corners. As long as ovl_det is high, a 0.29 pF timer charges from about 1 uA, and otherwise it discharges at about half that, so block rises 110 to 190 ns after csa_out reaches the rail and falls 0.47 to 0.66 us after it leaves. By then the first pulse of the hit has risen, and block only ends it early. fire drives the NAND directly, and enable settles long before fire rises, so out's rising edge keeps the timing of the ungated cell.
 
 ## Current
 
@@ -64,7 +64,16 @@ All from the channel benches, `signoff sim signoff/baofe.toml overload channel w
 
 At the six crossings of runs/crossings.toml (`signoff sim runs/crossings.toml channel`, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over 16 mismatch samples at tt_1v80_27C (`signoff sim signoff/baofe.toml walk channel --samples 16 --corner tt_1v80_27C`) walk spans 0.01 to 2.97 ns, arm leads out by 6.2 to 14.2 ns at 10 fC, and every sample gives exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC. Before this revision arm led by 13.4 ns at tt and 10.5 to 18.7 ns over the samples. The arm lead fell because the higher loads and the larger second stage, which hold the trip spread, slow the first stage. It stays above the 5 ns row.
 
-Through the 1 pC hit arm rises once and stays at the rail until it falls 1.0 to 1.5 us after the hit, at all four corners (scratch overload probe with arm, fire and the latch nodes saved, extracted core, not kept). fire rises a second time 473 to 575 ns after the hit, and out stays low.
+The hump of a 1 pC hit falls inside block at every corner, as the table shows (times after the hit, from a scratch probe of 0.1, 0.5, 1 and 3 pC hits with the flag nodes saved, extracted core, not kept). The hump's crossing ends within 15 ns of csa_out leaving the rail, and block holds for 0.47 to 0.66 us more. A 0.5 pC hit and a 3 pC hit also give exactly one out pulse at the four corners, and 0.1 pC never sets the flag.
+
+| 1 pC hit | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
+|---|---|---|---|---|
+| first out pulse rises, ends (ns) | 62, 169 | 74, 214 | 69, 216 | 52, 135 |
+| ovl_det rises (ns) | 26 | 26 | 29 | 25 |
+| block rises (ns) | 169 | 213 | 215 | 135 |
+| hump's fire rises, falls (ns) | 688, 1555 | 754, 1656 | 673, 1208 | 601, 1473 |
+| ovl_det falls (ns) | 1566 | 1657 | 1214 | 1487 |
+| block falls (ns) | 2125 | 2304 | 1878 | 1958 |
 
 ## Records
 
@@ -174,11 +183,19 @@ A 40 us triangle read a falling trip of 20 mV, above the rising one, because the
 
 ### A 1 pC hit fired out twice
 
-out was arm and fire, and a 1 pC hit keeps arm high for 1.0 to 1.5 us while the CFD crosses twice in the pulse's tail, so out fired 64 and 538 ns after the hit at tt (overload_first_pulses = 2 at every corner). arm itself stays at the rail through the pulse at every corner, so gating by arm alone cannot separate the two. The spent latch described under Arming now lets only the first fire through. Overload bench, four corners, extracted core.
+out was arm and fire, and a 1 pC hit keeps arm high for 1.0 to 1.5 us while the CFD crosses twice in the pulse's tail, so out fired 64 and 538 ns after the hit at tt (overload_first_pulses = 2 at every corner). arm itself stays at the rail through the pulse at every corner, so gating by arm alone cannot separate the two. A latch that let only the first fire of each arm period through was the first fix, and the overload flag described under Arming replaced it (next notes). Overload bench, four corners, extracted core.
 
 ### The gating latch set itself on the rising edge of fire
 
 The first gate held seen in a NOR latch set by fire and spent in a latch set by seen and fire_b. At ff_1v98_m20C seen rose before fire_b had fallen, spent was set while fire was still high, and out never rose for 10 fC (channel, walk and leakage missed there). Setting seen through fire_b did not cure it: the NAND that set seen switches with fire_b near vdd minus a pfet threshold while the nfet on fire_b in spent's set path still conducts, so out fell 0.5 ns after rising at 20 fC and did not rise at 40 and 100 fC. At ss_1v62_m20C the start-up bench's 5 ns steps also let the NAND latch flip with fire low. seen is now a precharged node whose output rises through a weak pull-up into a pfet capacitor, 7 to 16 ns after fire, and holds no state of its own. Scratch probes with the latch nodes saved, extracted core.
+
+### The one-pulse latch blocked a second hit
+
+The latch that passed only the first fire of each arm period also blocked a second hit that came while arm was still high. Two 50 fC hits 100 and 125 ns apart fired the CFD twice and out once at tt_1v80_27C, and out fired twice only from 150 ns (scratch probe of the fixture's two steps, schematic core). Its dynamic node seen_b also had no hold capacitor, because the device meant for it had its drain on the node and its gate at vss. The latch and its nodes were removed, and out is now gated by the overload flag, which acts only while csa_out sits near its rail.
+
+### The first overload comparator never tripped at tt
+
+The first flag compared csa_out with a level 0.2 V below vdd on an nfet pair with a pfet mirror load. With both gates near vdd the reference side's device sat in triode below its mirror diode, the active side's drain fell only to the tail at about 0.74 V, and the inverter behind it stayed near its threshold, so at tt_1v80_27C the flag never rose through a 1 pC hit. A second pmos stage made the level but the triode device still moved the trip 0.18 V below its reference. The pair was replaced by a copy of a pfet diode with its source on csa_out, which needs no headroom below the rail. Scratch DC sweeps of csa_out on the cell and a 1 pC probe, schematic and extracted core.
 
 ### The ENC rise of the sixth mirror came from the solver
 

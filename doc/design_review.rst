@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added findings 10 to 12, which held for the plan and were checked by simulation during the first cut. A review of the first cut as built, with its inner nodes probed and the channel driven as a detector drives it, and a further reading of the revision that followed, added findings 13 to 24. A review of the channel once its corners had closed, with its noise divided device by device and every printed figure of its benches read, and a reading of the revision that answered it, added findings 25 to 32. Each revision answers its findings, and each finding is covered by a row of the signoff run or by a recorded run.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The table keeps each finding, the fix that went into the plan, and the test or run that covers it. A second reading of the revised plan added findings 10 to 12, which held for the plan and were checked by simulation during the first cut. A review of the first cut as built, with its inner nodes probed and the channel driven as a detector drives it, and a further reading of the revision that followed, added findings 13 to 24. A review of the channel once its corners had closed, with its noise divided device by device and every printed figure of its benches read, and a reading of the revision that answered it, added findings 25 to 32. A review of the channel once its noise revision had landed, with a 1 pC hit probed at its gate nodes and two hits driven close together, and a reading of the plan for the peaking settings that followed, added findings 33 to 42. Each revision answers its findings, and each finding is covered by a row of the signoff run or by a recorded run.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,53 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - moderate
      - The comparison found the gain and the rest states unchanged outside the arming cell. The rise came from the noise analysis itself. Mf rests at exactly zero Vds, where the kit's model takes its small-signal stamp in either orientation by the sign of a rounding residue, so .noise and .ac had two solutions about 3 % apart and the pivot order chose one. The bench fixture now draws 100 pA of strip leakage, which fixes the orientation.
      - noise bench at every corner; the check of .ac against a transient sine recorded in the channel notes
+   * - 33
+     - The peaking held by 0.70 ns at ff_1v98_m20C (40.70 ns) and 0.71 ns at ss_1v62_85C (59.29 ns). Two of the four time constants are poly against MIM, so the passives alone span the whole window, and every further peaking setting inherits that spread.
+     - moderate
+     - No time constant can leave the MIM at an affordable cost (findings 27 and 40). The window stays centred, and each setting's rows judge its own spread. The crossings of passives against transistors stay out of reach and are listed.
+     - peaking row at every corner; make crossings; the peaking rows of the further settings, listed until they are built
+   * - 34
+     - The latch that gave one pulse per arm period blocked a second hit while arm was high. Two 50 fC hits 100 and 125 ns apart fired the CFD twice and out once at tt_1v80_27C and ss_1v62_85C, and out fired twice only from 150 and 175 ns.
+     - moderate
+     - An overload flag on csa_out in place of the latch, so that the CFD fires once per crossing again and the second crossing of a 1 pC hit is still removed.
+     - own rows double_hit (125 ns or less) and double_hit_extra at every corner; overload_once and overload rows
+   * - 35
+     - The dynamic node seen_b of that latch, which floated while arm was high, had no hold capacitor, because the device meant for it had its drain on the node and its gate at vss.
+     - moderate
+     - The node went away with the latch.
+     - overload_once row; double-hit bench
+   * - 36
+     - CI took 26.6 minutes against the 30 minutes aimed at before any peaking setting was added, and three benches ran 16 mismatch samples each.
+     - moderate
+     - One mismatch run per sample. The walk bench also runs 0 and 1.5 fC and gives function, INL, walk and arm lead, and the channel and pulse benches run no samples.
+     - function_mismatch, inl_mismatch, walk_mismatch and arm_lead_mismatch rows from the walk bench; the wall time of make test in the README
+   * - 37
+     - The arm lead fell from 11.1 to 7.25 ns at ff_1v98_m20C and to 6.45 ns in the worst mismatch sample, because the larger threshold pair and loads slowed the arming comparator's first stage. A 10 fC pulse armed 24 to 36 ns after it crossed thr.
+     - moderate
+     - A faster first stage, with the arming delay printed at every corner.
+     - own row arm_delay (15 ns or less) at every corner; arm_lead and arm_lead_mismatch rows
+   * - 38
+     - Time constants scaled by (1 + code)/2 give 34, 49, 64 and 78 ns at tt with the gain at 0.77, 1.00, 1.08 and 1.11 of code 1's, because the CSA's pole and the CR amplifier's closed loop do not scale. A true 25 ns needs time constants at 0.24 of code 1's and keeps 0.48 of the gain.
+     - serious
+     - Each setting's units chosen from the fitted model, Rf switched to hold the gain, and the shortest setting near 35 ns.
+     - gain and peaking rows of every setting, listed until they are built
+   * - 39
+     - At the shortest setting the arming comparator as built arms after the CFD crossing at 10 fC, because the trip crossing moves by about 6 ns while the CFD crossing moves by about 20 ns.
+     - serious
+     - The faster arming first stage of finding 37, with arm lead and function judged at every setting.
+     - arm_delay row; arm_lead and function rows of every setting, listed until they are built
+   * - 40
+     - A T network in Rin without C3 cannot meet bandwidth and noise together. Above the pole the feedback factor falls to 0.157, so the output amplifier would need about 450 MHz of gain-bandwidth (0.8 mA), and its noise would then give about 1530 e.
+     - serious
+     - The third pole stays Rf with C3, and the window stays as built (finding 33).
+     - attempt 10 of the shaper notes; peaking row
+   * - 41
+     - An open native bank's source and drain rest at vss through leakage, and a 0.34 V fall of the pole at 100 fC pulls them below vss, which forward-biases the junction and engages the bank near the peak.
+     - moderate
+     - A pfet holds an open bank's source and drain at vdd, and the C-V bench gains an open bank.
+     - pole_cap_flatness row with an open bank and INL of every setting, listed until they are built
+   * - 42
+     - The first ENC estimates per setting were off. At the shortest setting series noise rises only 1.23 times against the fixed CSA pole while the later stages rise 1.84 times, for about 1.9 to 2.0 ke at ss_1v62_85C.
+     - moderate
+     - ENC of every setting from the noise bench, printed. Only the 50 ns setting has a limit.
+     - noise run of every setting, listed until it is built

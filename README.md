@@ -9,7 +9,8 @@ Baofe is one readout channel of a 128-channel GEM tracking and trigger chip on S
             three followers, two RC poles, output stage with Rf C3 as the third pole] -- shaper_out
                                                                                      |
               [cfd: average gated by arm, 0.5 divider, RC delay, coupled preamp, latch gated by arm] -- fire
-              [arming: (shaper_out - average) against thr, hysteresis, stuck timer; first fire of each arm period] -- out
+              [arming: (shaper_out - average) against thr, hysteresis, stuck timer; fire while armed] -- out
+              [arming: overload flag on csa_out near vdd, which holds out low]
  iref 10 uA --[bias: one 10 uA sink a block, replica of M1 for vcr]
 ```
 

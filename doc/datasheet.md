@@ -10,7 +10,7 @@ Baofe is one readout channel of a 128-channel GEM tracking and trigger chip on S
                                                                                  |
         [cfd: average, 0.5 divider, RC delay, coupled preamplifier, latch held by arm] -- fire
         [arming: shaper_out above its average against thr, with hysteresis]     -- arm
-                                            out = first fire of each arm period -- out
+        [arming: overload flag, csa_out near vdd]  out = fire and arm and no flag -- out
  iref 10 uA --[bias: sinks for every block, replica of M1 for the CR virtual ground]
 ```
 

@@ -1,4 +1,4 @@
-walk bench of the baofe channel: time walk of the timing pulse from 10 to 100 fC
+walk bench of the baofe channel: time walk from 10 to 100 fC, function, linearity and arming delay from 0 to 100 fC
 .include fixture.spice
 .save v(edge) i(vinj) v(shaper_out) v(out) v(xdut.avg) v(thr) v(xdut.arm) v(xdut.fire)
 
@@ -15,7 +15,7 @@ meas tran cal_q integ i(vinj) from=0 to=400n
 let cinj = cal_q/0.1
 set cinj_f = $&cinj
 
-foreach q 10 20 40 70 100
+foreach q 0 1.5 10 20 40 70 100
   let a = $q*1e-15/$cinj_f
   alterparam amp = $&a
   reset

@@ -8,6 +8,7 @@ from .figures import (
     ELECTRON_FC,
     baseline,
     charge_fc,
+    crossings,
     edge_time,
     enc_electrons,
     line_fit,
@@ -22,7 +23,8 @@ STOP = 2e-6
 COLUMNS = ["v(edge)", "i(vinj)", "v(shaper_out)", "v(out)"]
 PULSE_CHARGES = [0, 10, 25, 50, 75, 100]
 CHANNEL_CHARGES = {0: 0, 1.5: 0, 10: 1, 100: 1}
-WALK_CHARGES = [10, 20, 40, 70, 100]
+WALK_CHARGES = [0, 1.5, 10, 20, 40, 70, 100]
+WALK_TIMED = [10, 20, 40, 70, 100]
 REST_COLUMNS = ["v(xdut.avg)", "v(thr)", "v(xdut.arm)", "v(xdut.fire)"]
 UNDERSHOOT_CHARGES = [10, 100]
 LEAKAGE_CHARGE = 10
@@ -41,6 +43,7 @@ FAILED = {
     "enc_e": 99999,
     "undershoot_pct": 999,
     "arm_lead_ns": -999,
+    "arm_delay_ns": 999,
     "leakage_gain_change_pct": 999,
 }
 
@@ -97,6 +100,30 @@ def expected_pulses(charge):
     return 0 if charge < 2 else 1
 
 
+def linearity(runs, reference):
+    """Gain (mV/fC) and INL (share of full scale) of runs whose first is the 0 fC run.
+
+    The 0 fC run has no peak of its own, so it is read at the peaking time of
+    the reference charge.
+    """
+    quiet, loaded = runs[0], runs[1:]
+    if quiet.charge != 0:
+        raise MeasureError("linearity needs the 0 fC run first")
+    peaks = {}
+    for run in loaded:
+        amplitude, peaking, _ = pulse_peak(run.t, run.shaper, run.t0)
+        peaks[run.charge] = (amplitude, peaking)
+    if reference not in peaks:
+        raise MeasureError(f"no {reference:g} fC run to read the 0 fC run at")
+
+    at = quiet.t0 + peaks[reference][1]
+    amplitudes = [float(np.interp(at, quiet.t, quiet.shaper)) - baseline(quiet.t, quiet.shaper, quiet.t0)]
+    amplitudes += [peaks[run.charge][0] for run in loaded]
+    charges = [0.0] + [run.measured_fc for run in loaded]
+    slope, _, inl = line_fit(charges, np.array(amplitudes) * 1e3)
+    return slope, inl, peaks
+
+
 def pulse(folder, vdd):
     runs = [ChargeRun(folder, "pulse", charge, vdd) for charge in PULSE_CHARGES]
     lines = []
@@ -105,20 +132,7 @@ def pulse(folder, vdd):
     if not ok:
         return lines + [(name, FAILED[name]) for name in ("gain_mv_fc", "inl_pct", "peaking_ns")]
 
-    peaks = {}
-    for run in runs[1:]:
-        amplitude, peaking, _ = pulse_peak(run.t, run.shaper, run.t0)
-        peaks[run.charge] = (amplitude, peaking)
-
-    # the 0 fC run has no peak of its own, so it is read at the 10 fC peaking time
-    quiet = runs[0]
-    at = quiet.t0 + peaks[PULSE_CHARGES[1]][1]
-    amplitudes = [float(np.interp(at, quiet.t, quiet.shaper)) - baseline(quiet.t, quiet.shaper, quiet.t0)]
-    amplitudes += [peaks[run.charge][0] for run in runs[1:]]
-
-    charges = [run.measured_fc for run in runs]
-    charges[0] = 0.0
-    slope, _, inl = line_fit(charges, np.array(amplitudes) * 1e3)
+    slope, inl, peaks = linearity(runs, PULSE_CHARGES[1])
     lines.append(("gain_mv_fc", slope))
     lines.append(("inl_pct", 100 * inl))
     for run in runs[1:]:
@@ -139,46 +153,82 @@ def channel(folder, vdd):
 
 
 def walk(folder, vdd):
-    columns = COLUMNS + ["v(xdut.arm)"]
-    runs = [ChargeRun(folder, "walk", charge, vdd, columns=columns) for charge in WALK_CHARGES]
-    first = runs[0]
+    runs = [ChargeRun(folder, "walk", charge, vdd, columns=COLUMNS + REST_COLUMNS) for charge in WALK_CHARGES]
+    timed = [run for run in runs if run.charge in WALK_TIMED]
+    first = timed[0]
+    lines = [(f"pulses_{label(run.charge)}", len(run.edges) if run.complete else -1) for run in runs]
+    lines.append(("function_ok", int(all(run.pulses_ok(expected_pulses(run.charge)) for run in runs))))
     if not all(run.complete for run in runs):
-        return [("walk_pulses_ok", 0), ("walk_ns", FAILED["walk_ns"]), ("arm_lead_ns", FAILED["arm_lead_ns"])]
-    rest = read_wrdata(Path(folder) / f"walk_{tag(first.charge)}.dat", REST_COLUMNS)
+        return lines + [
+            ("walk_pulses_ok", 0),
+            ("inl_pct", FAILED["inl_pct"]),
+            ("walk_ns", FAILED["walk_ns"]),
+            ("arm_lead_ns", FAILED["arm_lead_ns"]),
+            ("arm_delay_ns", FAILED["arm_delay_ns"]),
+        ]
+
+    _, inl, _ = linearity(runs, WALK_TIMED[0])
+    lines.append(("inl_pct", 100 * inl))
+
     before = first.t0 - 1e-9
-    rest = {name: float(np.interp(before, rest["scale"], rest[name])) for name in REST_COLUMNS}
+    rest = {name: float(np.interp(before, first.t, first.data[name])) for name in REST_COLUMNS}
     baseline = float(np.interp(before, first.t, first.shaper))
     threshold = rest["v(thr)"] + rest["v(xdut.avg)"] - baseline
     arm_rest = rest["v(xdut.arm)"]
     fire_rest = rest["v(xdut.fire)"]
-    lines = [
+    lines += [
         ("baseline_v", baseline),
         ("threshold_above_baseline_mv", threshold * 1e3),
         ("arm_rest_v", arm_rest),
         ("fire_rest_v", fire_rest),
     ]
     quiet = arm_rest < 0.3 * vdd and fire_rest < 0.3 * vdd
-    ok = quiet and all(run.pulses_ok(1) for run in runs)
+    ok = quiet and all(run.pulses_ok(1) for run in timed)
     lines.append(("walk_pulses_ok", int(ok)))
     if not ok:
-        return lines + [("walk_ns", FAILED["walk_ns"]), ("arm_lead_ns", FAILED["arm_lead_ns"])]
-    for run in runs:
+        return lines + [
+            ("walk_ns", FAILED["walk_ns"]),
+            ("arm_lead_ns", FAILED["arm_lead_ns"]),
+            ("arm_delay_ns", FAILED["arm_delay_ns"]),
+        ]
+    for run in timed:
         lines.append((f"delay_{label(run.charge)}_ns", run.edges[0] * 1e9))
-    lines.append(("walk_ns", spread([run.edges[0] for run in runs]) * 1e9))
+    lines.append(("walk_ns", spread([run.edges[0] for run in timed]) * 1e9))
     lines.append(("arm_lead_ns", arm_lead(first) * 1e9))
+    lines.append(("arm_delay_ns", arm_delay(first) * 1e9))
     return lines
 
 
-def arm_lead(run):
-    """Time from arm's rising edge to out's, for one run with exactly one out pulse.
-
-    arm must rise once before out does; anything else gives the failing value.
-    """
+def arm_edge(run):
+    """arm's 50 % rising edge after the hit, where arm rises exactly once before out's first edge; else None."""
+    if len(run.edges) == 0:
+        return None
     arm = rising_edges(run.t, run.data["v(xdut.arm)"], 0.3 * run.vdd, 0.7 * run.vdd) - run.t0
     before = arm[(arm > 0) & (arm <= run.edges[0])]
-    if len(before) != 1:
+    return float(before[0]) if len(before) == 1 else None
+
+
+def arm_lead(run):
+    """Time from arm's rising edge to out's, for one run with exactly one out pulse."""
+    edge = arm_edge(run)
+    if edge is None:
         return FAILED["arm_lead_ns"] * 1e-9
-    return float(run.edges[0] - before[0])
+    return float(run.edges[0] - edge)
+
+
+def arm_delay(run):
+    """Time from shaper_out minus avg rising through thr after the hit to arm's rising edge.
+
+    shaper_out minus avg must start below thr at the hit, so that a misplaced
+    threshold gives the failing value and not a later crossing.
+    """
+    edge = arm_edge(run)
+    over = run.shaper - run.data["v(xdut.avg)"] - run.data["v(thr)"]
+    after = run.t >= run.t0
+    rise = crossings(run.t[after], over[after], 0.0, "rise")
+    if edge is None or len(rise) == 0 or float(np.interp(run.t0, run.t, over)) >= 0:
+        return FAILED["arm_delay_ns"] * 1e-9
+    return edge - float(rise[0] - run.t0)
 
 
 def noise(folder, vdd):

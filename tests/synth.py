@@ -46,11 +46,15 @@ def charge_run(case, charge):
     peaking = case.get("peaking_ns", 50) * 1e-9
     baseline = case.get("baseline_v", 0.5)
     sign = case.get("charge_sign", 1)
+    quiet = case.get("quiet_pulse") if charge == 0 else None
 
     marker = np.clip((t - EDGE) / 1e-9, 0, 1)
     current = sign * charge * 1e-15 * np.exp(-0.5 * ((t - t0) / 1e-9) ** 2) / (np.sqrt(2 * np.pi) * 1e-9)
     shaper = shaper_pulse(t, t0, gain * charge * compression, peaking, baseline)
     shaper -= undershoot_lobe(t, t0, gain * charge * compression * case.get("undershoot_pct", 0) / 100)
+    if quiet:
+        amplitude_mv, quiet_peaking_ns = quiet
+        shaper += shaper_pulse(t, t0, amplitude_mv * 1e-3, quiet_peaking_ns * 1e-9, 0)
     delays = case.get("out_delays_ns", {}).get(f"{charge:g}", [])
     out = logic_pulses(t, [t0 + delay * 1e-9 for delay in delays], 20e-9, vdd)
     if case.get("out_high_from_start"):
@@ -58,7 +62,7 @@ def charge_run(case, charge):
 
     columns = {"time": t, "v(edge)": marker, "i(vinj)": current, "v(shaper_out)": shaper, "v(out)": out}
     if case["bench"] == "walk":
-        columns["v(xdut.avg)"] = np.full_like(t, baseline)
+        columns["v(xdut.avg)"] = np.full_like(t, baseline + case.get("avg_offset_mv", 0) * 1e-3)
         columns["v(thr)"] = np.full_like(t, 0.015)
         columns["v(xdut.arm)"] = np.full_like(t, vdd if case.get("arm_high_at_rest") else 0.0)
         arm = case.get("arm_delays_ns", {}).get(f"{charge:g}", [])

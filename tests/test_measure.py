@@ -107,10 +107,26 @@ def test_pulse_positive_charge_gives_negative_gain(tmp_path):
     assert figures["gain_mv_fc"][0] == pytest.approx(-5.0, rel=2e-3)
 
 
-@pytest.mark.parametrize("name", ["walk_falling", "walk_rising", "walk_arm_high_at_rest", "walk_missing_pulse"])
+WALK_CASES = [
+    "walk_falling",
+    "walk_rising",
+    "walk_arm_high_at_rest",
+    "walk_missing_pulse",
+    "walk_arm_lead",
+    "walk_arm_after_out",
+    "walk_fires_at_1p5",
+    "walk_fires_twice",
+    "walk_avg_below_baseline",
+    "walk_compressed",
+    "walk_threshold_below_baseline",
+]
+
+
+@pytest.mark.parametrize("name", WALK_CASES)
 def test_walk_cases(name, tmp_path):
     case, figures = run_case(name, tmp_path)
-    assert figures["walk_ns"][0] == pytest.approx(case["expect"]["walk_ns"], abs=0.05)
+    for key, value in case["expect"].items():
+        assert figures[key] == pytest.approx([value], abs=0.05), key
 
 
 def test_walk_reports_rest_levels(tmp_path):
@@ -189,11 +205,67 @@ def test_pulse_prints_undershoot_per_charge(tmp_path):
     assert figures["undershoot_pct"] == [0.0, 0.0]
 
 
-@pytest.mark.parametrize("name", ["walk_arm_lead", "walk_arm_after_out"])
-def test_walk_arm_lead(name, tmp_path):
-    case, figures = run_case(name, tmp_path)
-    assert figures["arm_lead_ns"][0] == pytest.approx(case["expect"]["arm_lead_ns"], abs=0.05)
-    assert figures["walk_ns"][0] == pytest.approx(case["expect"]["walk_ns"], abs=0.05)
+def test_walk_linear_has_no_inl(tmp_path):
+    _, figures = run_case("walk_falling", tmp_path)
+    assert figures["inl_pct"][0] < 0.05
+    assert figures["pulses_q0"] == [0] and figures["pulses_q1p5"] == [0] and figures["pulses_q10"] == [1]
+
+
+def test_walk_inl_reads_quiet_run_at_10fc_peak(tmp_path):
+    _, figures = run_case("walk_compressed", tmp_path)
+    charges = [0, 1.5, 10, 20, 40, 70, 100]
+    amplitudes = [4.0 * charge for charge in charges]
+    amplitudes[-1] *= 0.97
+    x = 45 / 15
+    amplitudes[0] = 20.0 * x**3 * np.exp(3 * (1 - x))
+    _, _, worst = line_fit(charges, amplitudes)
+    assert figures["inl_pct"][0] == pytest.approx(100 * worst, rel=0.02)
+    amplitudes[0] = 20.0
+    _, _, at_own_peak = line_fit(charges, amplitudes)
+    assert 100 * at_own_peak > 2 * figures["inl_pct"][0]
+
+
+def test_walk_arm_delay_of_a_late_crossing(tmp_path):
+    # the crossing comes after arm's edge, and the sign of the figure must show it
+    case = json.loads((CASES / "walk_arm_lead.json").read_text())
+    case["arm_delays_ns"]["10"] = [10.0]
+    path = tmp_path / "walk_early_arm.json"
+    path.write_text(json.dumps(case))
+    synth.make(path, tmp_path)
+    figures = dict(benches.walk(tmp_path, 1.8))
+    assert figures["arm_delay_ns"] == pytest.approx(10.0 - 17.46, abs=0.05)
+    assert figures["arm_lead_ns"] == pytest.approx(52.0, abs=0.05)
+
+
+def test_walk_cut_short_fails(tmp_path):
+    synth.make(CASES / "walk_arm_lead.json", tmp_path)
+    path = tmp_path / "walk_q1.5.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]))
+    figures = dict(benches.walk(tmp_path, 1.8))
+    assert figures["function_ok"] == 0
+    assert figures["inl_pct"] == 999
+    assert figures["walk_ns"] == 999
+    assert figures["arm_lead_ns"] == -999
+    assert figures["arm_delay_ns"] == 999
+
+
+@pytest.mark.parametrize("charge", ["0", "1.5", "100"])
+def test_walk_missing_file_fails(charge, tmp_path):
+    synth.make(CASES / "walk_arm_lead.json", tmp_path)
+    (tmp_path / f"walk_q{charge}.dat").unlink()
+    with pytest.raises(MeasureError):
+        benches.walk(tmp_path, 1.8)
+
+
+def test_walk_garbled_file_fails(tmp_path):
+    synth.make(CASES / "walk_arm_lead.json", tmp_path)
+    path = tmp_path / "walk_q0.dat"
+    lines = path.read_text().splitlines()
+    lines[900] = lines[900].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        benches.walk(tmp_path, 1.8)
 
 
 # detector benches

@@ -26,6 +26,10 @@ CHANNEL_CHARGES = {0: 0, 1.5: 0, 10: 1, 100: 1}
 WALK_CHARGES = [0, 1.5, 10, 20, 40, 70, 100]
 WALK_TIMED = [10, 20, 40, 70, 100]
 REST_COLUMNS = ["v(xdut.avg)", "v(thr)", "v(xdut.arm)", "v(xdut.fire)"]
+DOUBLE_HIT_SEPARATIONS_NS = list(range(50, 301, 25))
+DOUBLE_HIT_FIRST = 100e-9
+DOUBLE_HIT_TAIL = 1e-6
+DOUBLE_HIT_CHARGE_FC = 50
 UNDERSHOOT_CHARGES = [10, 100]
 LEAKAGE_CHARGE = 10
 OVERLOAD_STOP = 7.1e-6
@@ -44,6 +48,7 @@ FAILED = {
     "undershoot_pct": 999,
     "arm_lead_ns": -999,
     "arm_delay_ns": 999,
+    "double_hit_ns": 999,
     "leakage_gain_change_pct": 999,
 }
 
@@ -313,10 +318,66 @@ def startup(folder, vdd):
     return [("startup_quiet_edges", quiet_edges), ("startup_quiet_max_v", high), ("startup_pulses", hit), ("startup_ok", int(ok))]
 
 
+class PairRun(Run):
+    """The run of two hits at one separation, from its file double_hit_sSEPARATION.dat."""
+
+    def __init__(self, folder, separation_ns, vdd):
+        self.separation = separation_ns * 1e-9
+        stop = DOUBLE_HIT_FIRST + self.separation + DOUBLE_HIT_TAIL
+        path = Path(folder) / f"double_hit_s{separation_ns}.dat"
+        super().__init__(path, vdd, stop=stop, columns=COLUMNS + ["v(edge2)"])
+        self.t2 = float("nan")
+        if not self.complete:
+            return
+        self.t2 = edge_time(self.t, self.data["v(edge2)"]) - self.t0
+        if abs(self.t2 - self.separation) > 1e-9:
+            raise MeasureError(f"{path}: hits {self.t2 * 1e9:.4g} ns apart, expected {separation_ns} ns")
+        for start in (self.t0, self.t0 + self.t2):
+            window = (self.t >= start - 5e-9) & (self.t <= start + 20e-9)
+            charge = charge_fc(self.t[window], self.data["i(vinj)"][window])
+            if abs(charge - DOUBLE_HIT_CHARGE_FC) > 0.05 * DOUBLE_HIT_CHARGE_FC:
+                raise MeasureError(f"{path}: a hit of {charge:.4g} fC, expected {DOUBLE_HIT_CHARGE_FC} fC")
+
+    def resolved(self):
+        """Exactly two out pulses, out low at the first hit, the first pulse after the first hit and the second after the second."""
+        return self.pulses_ok(2) and self.edges[0] > 0 and self.edges[1] > self.t2
+
+
+def double_hit(folder, vdd):
+    """Out pulses of two 50 fC hits at each separation, and the least separation resolved from there up.
+
+    A run that is missing, unreadable or cut short counts -1 pulses, fails the
+    least separation and counts as a separation with extra pulses.
+    """
+    counts = {}
+    resolved = {}
+    for separation in DOUBLE_HIT_SEPARATIONS_NS:
+        try:
+            run = PairRun(folder, separation, vdd)
+        except MeasureError as error:
+            print(f"measure: {error}", file=sys.stderr)
+            run = None
+        good = run is not None and run.complete
+        counts[separation] = len(run.edges) if good else -1
+        resolved[separation] = good and run.resolved()
+
+    least = FAILED["double_hit_ns"]
+    if all(count >= 0 for count in counts.values()):
+        for separation in reversed(DOUBLE_HIT_SEPARATIONS_NS):
+            if not resolved[separation]:
+                break
+            least = separation
+    extra = sum(1 for count in counts.values() if count < 0 or count > 2)
+
+    lines = [(f"pulses_s{separation}", count) for separation, count in counts.items()]
+    return lines + [("double_hit_ns", least), ("double_hit_extra", extra)]
+
+
 BENCHES = {
     "pulse": pulse,
     "channel": channel,
     "walk": walk,
+    "double_hit": double_hit,
     "noise": noise,
     "leakage": leakage,
     "overload": overload,

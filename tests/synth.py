@@ -95,10 +95,29 @@ def transient(run, vdd):
     return columns
 
 
+def double_hit_runs(case):
+    """Runs of two 50 fC hits, one a separation, each with out's pulses given after the first hit."""
+    runs = []
+    first = EDGE * 1e9
+    for separation, delays in case["separations"].items():
+        second = first + case.get("second_hit_ns", {}).get(separation, float(separation))
+        stop = case.get("stop_ns", {}).get(separation, first + float(separation) + 1000)
+        run = {
+            "file": f"double_hit_s{separation}.dat",
+            "stop_ns": stop,
+            "hits": [[first, 50], [second, case.get("second_charge_fc", {}).get(separation, 50)]],
+            "out_ns": [first + delay for delay in delays],
+            "out_high_ns": [[first + start, first + end] for start, end in case.get("out_high_ns", {}).get(separation, [])],
+        }
+        runs.append(run)
+    return runs
+
+
 def make(case_path, folder):
     """Writes every file of a case into folder; returns the case."""
     case = json.loads(Path(case_path).read_text())
-    for run in case.get("runs", []):
+    runs = case.get("runs", []) + (double_hit_runs(case) if case["bench"] == "double_hit" else [])
+    for run in runs:
         write(Path(folder) / run["file"], transient(run, case["vdd"]))
     for charge in case.get("charges", []):
         columns = charge_run(case, charge)

@@ -268,6 +268,70 @@ def test_walk_garbled_file_fails(tmp_path):
         benches.walk(tmp_path, 1.8)
 
 
+# double hits
+
+DOUBLE_HIT_CASES = [
+    "double_hit_latched",
+    "double_hit_resolved",
+    "double_hit_extra_pulse",
+    "double_hit_gap_above",
+    "double_hit_gap_below",
+    "double_hit_both_from_first",
+    "double_hit_high_at_hit",
+    "double_hit_cut_short",
+    "double_hit_wrong_separation",
+    "double_hit_small_second",
+]
+
+
+@pytest.mark.parametrize("name", DOUBLE_HIT_CASES)
+def test_double_hit_cases(name, tmp_path):
+    case, figures = run_case(name, tmp_path)
+    for key, value in case["expect"].items():
+        assert figures[key] == [value], key
+
+
+def test_double_hit_prints_every_separation(tmp_path):
+    _, figures = run_case("double_hit_latched", tmp_path)
+    assert [key for key in figures if key.startswith("pulses_s")] == [f"pulses_s{separation}" for separation in range(50, 301, 25)]
+
+
+@pytest.mark.parametrize("separation", [50, 175, 300])
+def test_double_hit_missing_file_fails(separation, tmp_path):
+    synth.make(CASES / "double_hit_resolved.json", tmp_path)
+    (tmp_path / f"double_hit_s{separation}.dat").unlink()
+    figures = dict(benches.double_hit(tmp_path, 1.8))
+    assert figures[f"pulses_s{separation}"] == -1
+    assert figures["double_hit_ns"] == 999
+    assert figures["double_hit_extra"] == 1
+
+
+def test_double_hit_garbled_file_fails(tmp_path):
+    synth.make(CASES / "double_hit_resolved.json", tmp_path)
+    path = tmp_path / "double_hit_s300.dat"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    figures = dict(benches.double_hit(tmp_path, 1.8))
+    assert figures["double_hit_ns"] == 999
+    assert figures["double_hit_extra"] == 1
+
+
+def test_double_hit_empty_folder_fails(tmp_path):
+    figures = dict(benches.double_hit(tmp_path, 1.8))
+    assert figures["double_hit_ns"] == 999
+    assert figures["double_hit_extra"] == 11
+
+
+def test_double_hit_cli_prints_failing_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert benches.main(["double_hit"]) == 0
+    printed = capsys.readouterr().out
+    assert "double_hit_ns = 999" in printed
+    assert "double_hit_extra = 11" in printed
+
+
 # detector benches
 
 @pytest.mark.parametrize(

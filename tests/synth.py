@@ -46,11 +46,15 @@ def charge_run(case, charge):
     peaking = case.get("peaking_ns", 50) * 1e-9
     baseline = case.get("baseline_v", 0.5)
     sign = case.get("charge_sign", 1)
+    quiet = case.get("quiet_pulse") if charge == 0 else None
 
     marker = np.clip((t - EDGE) / 1e-9, 0, 1)
     current = sign * charge * 1e-15 * np.exp(-0.5 * ((t - t0) / 1e-9) ** 2) / (np.sqrt(2 * np.pi) * 1e-9)
     shaper = shaper_pulse(t, t0, gain * charge * compression, peaking, baseline)
     shaper -= undershoot_lobe(t, t0, gain * charge * compression * case.get("undershoot_pct", 0) / 100)
+    if quiet:
+        amplitude_mv, quiet_peaking_ns = quiet
+        shaper += shaper_pulse(t, t0, amplitude_mv * 1e-3, quiet_peaking_ns * 1e-9, 0)
     delays = case.get("out_delays_ns", {}).get(f"{charge:g}", [])
     out = logic_pulses(t, [t0 + delay * 1e-9 for delay in delays], 20e-9, vdd)
     if case.get("out_high_from_start"):
@@ -58,7 +62,7 @@ def charge_run(case, charge):
 
     columns = {"time": t, "v(edge)": marker, "i(vinj)": current, "v(shaper_out)": shaper, "v(out)": out}
     if case["bench"] == "walk":
-        columns["v(xdut.avg)"] = np.full_like(t, baseline)
+        columns["v(xdut.avg)"] = np.full_like(t, baseline + case.get("avg_offset_mv", 0) * 1e-3)
         columns["v(thr)"] = np.full_like(t, 0.015)
         columns["v(xdut.arm)"] = np.full_like(t, vdd if case.get("arm_high_at_rest") else 0.0)
         arm = case.get("arm_delays_ns", {}).get(f"{charge:g}", [])
@@ -91,10 +95,29 @@ def transient(run, vdd):
     return columns
 
 
+def double_hit_runs(case):
+    """Runs of two 50 fC hits, one a separation, each with out's pulses given after the first hit."""
+    runs = []
+    first = EDGE * 1e9
+    for separation, delays in case["separations"].items():
+        second = first + case.get("second_hit_ns", {}).get(separation, float(separation))
+        stop = case.get("stop_ns", {}).get(separation, first + float(separation) + 1000)
+        run = {
+            "file": f"double_hit_s{separation}.dat",
+            "stop_ns": stop,
+            "hits": [[first, 50], [second, case.get("second_charge_fc", {}).get(separation, 50)]],
+            "out_ns": [first + delay for delay in delays],
+            "out_high_ns": [[first + start, first + end] for start, end in case.get("out_high_ns", {}).get(separation, [])],
+        }
+        runs.append(run)
+    return runs
+
+
 def make(case_path, folder):
     """Writes every file of a case into folder; returns the case."""
     case = json.loads(Path(case_path).read_text())
-    for run in case.get("runs", []):
+    runs = case.get("runs", []) + (double_hit_runs(case) if case["bench"] == "double_hit" else [])
+    for run in runs:
         write(Path(folder) / run["file"], transient(run, case["vdd"]))
     for charge in case.get("charges", []):
         columns = charge_run(case, charge)

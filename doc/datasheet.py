@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.benches import ChargeRun, PULSE_CHARGES, WALK_CHARGES  # noqa: E402
+from measure.benches import ChargeRun, PULSE_CHARGES, WALK_TIMED  # noqa: E402
 from measure.figures import line_fit, pulse_peak  # noqa: E402
 from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
@@ -124,8 +124,8 @@ def walk_plot(vdds):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in vdds:
         found = figures(SIGNOFF / "spec" / "walk" / corner / "post.log")
-        delays = [found[f"delay_q{charge}_ns"][0] for charge in WALK_CHARGES]
-        axis.plot(WALK_CHARGES, delays, "o-", color=COLOURS[corner], label=corner)
+        delays = [found[f"delay_q{charge}_ns"][0] for charge in WALK_TIMED]
+        axis.plot(WALK_TIMED, delays, "o-", color=COLOURS[corner], label=corner)
     axis.set_xscale("log")
     axis.set_xlabel("charge (fC)")
     axis.set_ylabel("out after injection (ns)")

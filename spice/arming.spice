@@ -1,37 +1,44 @@
 .subckt arming shaper_out avg thr fire arm out ib vdd vss
 
 * bias mirror
+* the first-stage tails run 20 uA each, so that 20 kOhm loads keep the stage's gain with a short time constant
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xtail_c tail_c ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 as=2.17 ad=2.17 ps=15.58 pd=15.58
-xtail_h hyst_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xtail_o armed ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xtail_s tail_s ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xtail_t tail_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xtail_c tail_c ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xtail_h hyst_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=6 as=0.49 ad=0.49 ps=3.98 pd=3.98
+xtail_o armed ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* signal pair, two fingers for half the drain area on sum_p and sum_n
-xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 nf=2 as=29 ad=14.5 ps=201.16 pd=100.58
-xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 nf=2 as=29 ad=14.5 ps=201.16 pd=100.58
+* signal pair, 250 um2 a device for the trip spread
+* wide and short, so that the pair stays near weak inversion at 10 uA a side and the swing at 100 fC stays small
+xin_s sum_p shaper_out tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=200 l=1.25 nf=4 as=43.5 ad=29 ps=301.7 pd=201.2
+xin_avg sum_n avg tail_s tail_s sky130_fd_pr__pfet_01v8_lvt w=200 l=1.25 nf=4 as=43.5 ad=29 ps=301.7 pd=201.2
 
-* threshold pair, 600 um2 a device for the trip spread
-xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 ad=17.4 ps=241.16 pd=120.58
-xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=120 l=5 nf=2 as=34.8 ad=17.4 ps=241.16 pd=120.58
+* threshold pair, 600 um2 a device for the trip spread, at the signal pair's gm
+xin_thr sum_n thr tail_t tail_t sky130_fd_pr__pfet_01v8 w=240 l=2.5 nf=4 as=52.2 ad=34.8 ps=361.7 pd=241.2
+xin_vss sum_p vss tail_t tail_t sky130_fd_pr__pfet_01v8 w=240 l=2.5 nf=4 as=52.2 ad=34.8 ps=361.7 pd=241.2
 
-* loads, as high as the threshold pair's headroom at 1.62 V allows
-* the drop also keeps the second stage's pair out of triode at ff, 1.62 V, 85 C, where its mirror needs 0.69 V
-xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=189
-xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=189
+* loads
+* the drop of about 0.45 V is what the second stage needs at ff, 1.62 V, 85 C and what xin_avg can take at the
+* peak of 100 fC there
+xload_p sum_p vss vss sky130_fd_pr__res_high_po w=1 l=60
+xload_n sum_n vss vss sky130_fd_pr__res_high_po w=1 l=60
 
 * hysteresis, extra current into sum_n while armed
 xhyst_sw sum_n armed_b hyst_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * second stage
-xcmp_p cmp_x sum_p tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xcmp_n cmp_y sum_n tail_c tail_c sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* its gates are most of the capacitance on sum_p and sum_n, which sets the pair at 36 um2. Its body is at vdd, so
+* that it keeps room over its mirror at ff, 1.62 V, 85 C.
+xcmp_p cmp_x sum_p tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.2 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xcmp_n cmp_y sum_n tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.2 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xmir_x cmp_x cmp_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmir_y cmp_y cmp_x vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* output stage at the mirror's current density, so it trips where the pair balances
-xcs armed cmp_y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 as=0.44 ad=0.44 ps=3.58 pd=3.58
+* output stage
+* xcs is small because its gate is on cmp_y, and strong enough against xtail_o to trip only once cmp_y has
+* fallen below cmp_x, after the pair has balanced
+xcs armed cmp_y vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xinv_n armed_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xinv_p armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 

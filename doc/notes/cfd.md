@@ -22,7 +22,7 @@ Both cells keep the ports of the first cut, in the same order, and both have vdd
 
 ## Discriminator
 
-shaper_out feeds a three-section RC delay of about 22 ns and, on the other side, a capacitive divider of one half. Both are coupled by MIM capacitors onto an nfet_01v8 pair that rests at a local 1 V reference (vref) through 111 kOhm, so the pair sees no part of the baseline and its headroom does not depend on it. The coupled gates settle with about 0.3 us. Three resistor-loaded stages (tails of 12.5, 7.5 and 7.5 uA, gains near 10, 4 and 4) drive a diode and cross-coupled latch on 5 uA, whose output is gated by arm. The latch runs freely while arm is low, and the lobe before the crossing sets it unfired before arm rises, so fire rises once, at the crossing.
+shaper_out feeds a three-section RC delay of about 22 ns and, on the other side, a capacitive divider of one half. Both are coupled by MIM capacitors onto an nfet_01v8 pair that rests at a local 1 V reference (vref) through 111 kOhm, so the pair sees no part of the baseline and its headroom does not depend on it. The coupled gates settle with about 0.3 us. Three resistor-loaded stages (tails of 12.5, 7.5 and 7.5 uA, gains near 10, 4 and 4) drive a diode and cross-coupled latch on 5 uA, whose output is gated by arm. The latch runs freely while arm is low and may rest in either state. Its decision reaches fire only after it has been seen unfired while arm is high (the ready node, cleared by a low arm), because arm can rise before the lobe ahead of the crossing sets it unfired. fire therefore rises once, at the crossing.
 
 The average is four 334 kOhm poly segments into four MIM capacitors. An nfet switch at its input is opened by arm, so the part of a pulse above the arming threshold never reaches the average. A normal 100 fC pulse moves it by about 1 mV (the parts below the threshold). A 1 pC pulse held at the rail for 1 us lifts it by about 5 mV in the 30 ns before arm rises, and 5 us later it is 0.9 to 1.7 mV high.
 
@@ -196,6 +196,10 @@ The latch that passed only the first fire of each arm period also blocked a seco
 ### The first overload comparator never tripped at tt
 
 The first flag compared csa_out with a level 0.2 V below vdd on an nfet pair with a pfet mirror load. With both gates near vdd the reference side's device sat in triode below its mirror diode, the active side's drain fell only to the tail at about 0.74 V, and the inverter behind it stayed near its threshold, so at tt_1v80_27C the flag never rose through a 1 pC hit. A second pmos stage made the level but the triode device still moved the trip 0.18 V below its reference. The pair was replaced by a copy of a pfet diode with its source on csa_out, which needs no headroom below the rail. Scratch DC sweeps of csa_out on the cell and a 1 pC probe, schematic and extracted core.
+
+### The faster arming comparator armed before the lobe
+
+With the faster arming comparator, arm rises 25 to 38 ns after the hit at tt_1v80_27C, before the early lobe of the pulse has set the CFD latch unfired. In 6 of 16 mismatch samples the latch rested fired, so fire and out pulsed for 1 to 3 ns on arm's rising edge and again at the crossing, two out pulses at 20 to 100 fC (walk bench of the signoff run, samples 5, 7, 8, 9, 10 and 14). The same happened when arm rose again for the second of two hits while the latch still held the first hit's decision, so the double-hit bench counted three pulses at one or two separations at every corner. The hold now also waits for ready, which is set once decide has been low while arm is high and cleared by a low arm. A 16-sample scratch run of 10, 20, 40 and 100 fC at tt_1v80_27C then gave exactly one pulse at every charge and sample (extracted core).
 
 ### The ENC rise of the sixth mirror came from the solver
 

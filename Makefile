@@ -108,5 +108,6 @@ model-records: venv gds model
 # plots and results tables of the datasheet and README, from the last signoff run and the model's
 # records; RUN_NAME names that run in the tables
 datasheet: venv plots
-	@test -n "$(RUN_NAME)" || { echo "make datasheet RUN_NAME='the signoff run'"; exit 1; }
-	$(RUN) python3 doc/datasheet.py --run "$(RUN_NAME)"
+	@test -n "$(RUN_NAME)" || { echo "make datasheet RUN_NAME='the signoff run' RECORDS_RUN='the model-records run'"; exit 1; }
+	@test -n "$(RECORDS_RUN)" || { echo "make datasheet RUN_NAME='the signoff run' RECORDS_RUN='the model-records run'"; exit 1; }
+	$(RUN) python3 doc/datasheet.py --run "$(RUN_NAME)" --records-run "$(RECORDS_RUN)"

@@ -272,7 +272,7 @@ RECORD_FIGURES = [
 ]
 
 
-def model_table(run):
+def model_table(run, records_run):
     lines = [f"Parameters and comparison from the model bench of {run}:", ""]
     lines.append("| Parameter | " + " | ".join(CORNER_ORDER) + " |")
     lines.append("|---|" + "---|" * len(CORNER_ORDER))
@@ -282,7 +282,7 @@ def model_table(run):
         if missing:
             raise MeasureError(f"the model bench printed no {name} at {missing}")
         lines.append(f"| {text} | " + " | ".join(number(printed[corner][name][0]) for corner in CORNER_ORDER) + " |")
-    lines += ["", "Records from the model (`make model-records`, which fits the parameters again with the model bench at each corner):", ""]
+    lines += ["", f"Records from the model (`make model-records`, which fits the parameters again with the model bench at each corner; {records_run}):", ""]
     lines.append("| Record | " + " | ".join(MODEL_CORNERS) + " |")
     lines.append("|---|" + "---|" * len(MODEL_CORNERS))
     summaries = {corner: figures(RECORDS / f"model_{corner}" / "records" / "summary.txt") for corner in MODEL_CORNERS}
@@ -310,6 +310,7 @@ def fill(path, marker, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet.py")
     parser.add_argument("--run", required=True, help="the signoff run, as the tables name it")
+    parser.add_argument("--records-run", required=True, help="the run of make model-records, as the model table names it")
     args = parser.parse_args(argv)
     vdds = corners()
     try:
@@ -321,7 +322,7 @@ def main(argv=None):
         table = results_table(args.run)
         fill(ROOT / "doc" / "datasheet.md", "results", table)
         fill(ROOT / "README.md", "results", table)
-        fill(ROOT / "doc" / "datasheet.md", "model", model_table(args.run))
+        fill(ROOT / "doc" / "datasheet.md", "model", model_table(args.run, args.records_run))
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

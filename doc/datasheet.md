@@ -160,7 +160,6 @@ Records from the model (`make model-records`, which fits the parameters again wi
 - Only csa_core is drawn. The other blocks are judged from their schematics with estimated wire loads, and extraction gives capacitance only.
 - ENC meets its row at every corner. The design's own aim of 1300 e is missed at ss_1v62_85C (1345 e), and the 1100 e stretch row is met only at ss_1v62_m20C. The attempts are in the design notes, section Noise.
 - The crossings of the specification's ranges outside the four corners are run once, outside CI (`make crossings`). The channel fires exactly once at 10 and 100 fC and never at 0 and 1.5 fC at all seven. Peaking misses at the two passives-against-transistors crossings (38.4 and 63.0 ns), which the plan expected, and stands in `signoff/pending` (design notes, section Crossings).
-- At the peak of a 100 fC pulse the arming comparator's pair device on avg leaves saturation at ff, 1.62 V, 85 C, where the comparator is fully tripped; it stands in `signoff/pending`.
-- out passes only the first fire of each arm period, so a second hit that arrives while arm is still high is lost: two 50 fC hits 100 and 125 ns apart give one out pulse at tt_1v80_27C, and two from 150 ns (scratch probe, schematic core). It stands in `signoff/pending`.
+- Two 50 fC hits closer than 100 ns merge into one out pulse at tt_1v80_27C, ss_1v62_85C and ss_1v62_m20C, and closer than 75 ns at ff_1v98_m20C (double-hit bench of the signoff run, 25 ns steps). A hit of 0.5 pC or more holds out low from about 0.2 us after it until about 0.5 us after csa_out leaves its rail, 1.9 to 2.3 us after a 1 pC hit at the four corners (scratch probe with the flag nodes saved, extracted core), so a second hit in that time is lost.
 - The model is linear apart from its output limit. The transistor channel's peak per fC at ff_1v98_m20C falls by about 3 % from 10 to 100 fC (51.5 and 499.5 mV in the model bench), which the model takes up in its calibration at 25 fC and its limit fitted at 150 fC.
 - The peaking time is fixed; a programmable peaking time is not built.

@@ -11,11 +11,11 @@ Unless a figure names another run, it comes from the signoff run of the datashee
 | csa_core | M1 (pfet_01v8, 200 fingers of 10 um, L 0.18 um), Cf (four MIM units, 0.6 pF), Mf (pfet_01v8_lvt, W 20 um, L 5 um, well on csa_ls) | 578 uA (M1) |
 | csa | fold sink over 0.47 V of poly degeneration, lvt NMOS cascode, PMOS load and cascode with bias generators that track the corner, native follower for csa_ls, Mf's gate replica referred to a copy of vcr | 77 uA |
 | shaper | CR stage (Cpz of two Cf, Mpz two copies of Mf, C1 and R1 around a two-stage amplifier with a thick-oxide second stage, at vcr), AC coupling to the pole level with a power-up assist, three unity followers, two RC poles on native capacitors, inverting output stage with Rf parallel C3 as the third pole | 540 uA |
-| cfd | slow average gated by arm, three-section RC delay, capacitive half, coupled nfet pair, three resistor-loaded stages, latch | 51 uA |
-| arming | differential-difference comparator with switched hysteresis, stuck timer, and a gate that passes the first fire of each arm period to out | 35 uA |
+| cfd | slow average gated by arm, three-section RC delay, capacitive half, coupled nfet pair, three resistor-loaded stages, latch, held unfired until it has been seen unfired while arm is high | 51 uA |
+| arming | differential-difference comparator with switched hysteresis (first stage on two 20 uA tails into 20 kOhm loads), stuck timer, and an overload flag on csa_out that holds out low | 69 uA |
 | bias | 10 uA sinks for every block, replica of M1 in a small folded cascode for vcr, filtered | 14 uA |
 
-The currents are the idle supply current of each block, from runs/block_current.sp (`make records`, csa_core extracted), which puts each block on its own supply node. They add up to 1295 uA, and the 10 uA reference brings the channel to 1305 uA, 2.349 mW at 1.8 V, as the power row reads.
+The currents are the idle supply current of each block, from runs/block_current.sp (`make records`, csa_core extracted), which puts each block on its own supply node. They add up to 1329 uA, and the 10 uA reference brings the channel to 1339 uA, 2.409 mW at 1.8 V, as the power row reads. The faster arming comparator's first stage took the arming cell from 35 to 69 uA.
 
 ## Departures from the plan
 
@@ -27,7 +27,8 @@ The currents are the idle supply current of each block, from runs/block_current.
 | shaper | MOS capacitors move against the poly over the corners | the native pole capacitors move by 0.987 to 1.013 | measured with runs/corner_factors.sp; the peaking spread comes from the poly, the MIM of C1 and C3, and the CSA |
 | cfd | average frozen while arm is high | the average's input is opened while arm is high, and a stuck timer in arming holds arm low after 2.0 to 3.2 us armed | a frozen average never charges after power-up, because the comparator starts armed |
 | cfd | offset costs 1 ns per mV at 10 fC | about 1.5 ns per mV | cfd_offset run below |
-| arming | out = arm and fire | out passes only the first fire of each arm period | a 1 pC hit holds arm high for about 1.3 us while the CFD crosses twice in its tail |
+| arming | out = arm and fire | out = arm and fire, held low by an overload flag while csa_out sits within about 0.2 V of vdd, so the cell takes csa_out | a 1 pC hit holds arm high for about 1.7 us while the CFD crosses a second time in the hump that follows, 0.6 to 0.75 us after the hit |
+| cfd | output held unfired while arm is low | also held until the latch has been seen unfired while arm is high | the faster arming comparator can rise before the lobe sets a latch that rests fired |
 
 ## Peaking budget
 
@@ -69,13 +70,19 @@ The later attempts were made block by block on scratch copies and are recorded i
 
 The locked row is met at every corner. The revision's aim of 1300 e is missed at ss_1v62_85C by 45 e and stands in `signoff/pending` (enc_aim). The 1100 e stretch row is met only at ss_1v62_m20C. What limits each group is given with the budget: the fold sink and the load are held by their headroom at the two 1.62 V crossings (Records below), the stages after the CR network by the swing that cr_out has at ss_1v62_m20C and by INL at ff_1v98_m20C, and the third pole's move to a native capacitor behind a fourth follower cost 165 e at ss_1v62_85C (shaper attempt 10), so it was not adopted.
 
+## Double hits and arming
+
+out is fire while arm is high, held low only by the overload flag, so two hits each fire once when their CFD crossings are apart. Two 50 fC hits fire twice from 100 ns at tt_1v80_27C, ss_1v62_85C and ss_1v62_m20C and from 75 ns at ff_1v98_m20C (double-hit bench, 25 ns steps from 50 to 300 ns), against the own row of 125 ns, and no separation gives more pulses than hits. The one-pulse latch that the flag replaced fired twice only from 150 and 175 ns at tt_1v80_27C and ss_1v62_85C. A 1 pC hit still gives exactly one pulse at every corner. Where its hump lies against the flag is tabled in notes/cfd.md.
+
+The arming comparator's first stage now runs two 20 uA tails into 20 kOhm loads. At 10 fC arm rises 9.0 to 12.2 ns after shaper_out minus avg crosses thr at the four corners, against the own row of 15 ns and 22.4 to 32.2 ns before, so arm leads out by 22.1 to 32.0 ns at the corners and by 23.8 to 28.4 ns over the 16 samples, against the aims of 20 and 18 ns. The cell draws 34 uA more, which takes the power row from 2.349 to 2.409 mW. ENC moved by under 0.1 % at every corner. The trip sigma over 16 samples rose from 1.13 to 1.24 mV, within the 1.4 mV asked. An arm that early came before the CFD's lobe had set its latch unfired in 6 of 16 samples, so the CFD now passes its decision to fire only once the latch has been seen unfired while arm is high (notes/cfd.md, "The faster arming comparator armed before the lobe").
+
 ## Mismatch
 
-All at tt_1v80_27C over 16 fixed seeds, csa_core extracted, from the signoff run: walk 0.002 to 2.50 ns, arm ahead of out at 10 fC 6.45 to 10.71 ns, exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC in every sample, and INL 0.12 to 0.31 %.
+All at tt_1v80_27C over 16 fixed seeds, csa_core extracted, from the walk bench of the signoff run, which is the one run per sample (0, 1.5, 10, 20, 40, 70 and 100 fC): walk 0.07 to 2.49 ns, arm ahead of out at 10 fC 23.8 to 28.4 ns against the aim of 18 ns, arming delay 10.0 to 12.0 ns, exactly one pulse at each charge from 10 to 100 fC and none at 0 and 1.5 fC in every sample, and INL over those charges 0.12 to 0.33 %. The channel and pulse benches run no samples. The edges are read from 0.5 ns steps, so each timing figure is known to about 0.5 ns.
 
-The arming trip points over the same 16 samples come from `signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C` (in `make records`): rising 13.5 to 17.2 mV (sigma 1.13 mV), falling 9.6 to 13.1 mV (sigma 1.12 mV), hysteresis 3.8 to 4.1 mV, for a 15 mV thr. The budget asked for 1.4 mV of offset sigma or less.
+The arming trip points over the same 16 samples come from `signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C` (in `make records`): rising 12.9 to 16.9 mV (sigma 1.24 mV), falling 9.1 to 13.0 mV (sigma 1.22 mV), hysteresis 3.7 to 3.9 mV, for a 15 mV thr. The budget asked for 1.4 mV of offset sigma or less. The faster first stage's smaller loads raised the sigma from 1.13 mV.
 
-The review's run with a 3 mV source in series with one CFD input is `signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C` (in `make records`). It shifts the delayed-side input device's threshold by 3 mV of each sign, which equals a source in series with its gate. It gives 4.50 ns of walk at +3 mV (10 fC at 66.0 ns, 100 fC at 61.5 ns) and 4.00 ns at -3 mV (56.5 and 60.5 ns), with no pulse at 1.5 fC and one at every charge from 10 to 100 fC (schematic core). The walk per millivolt at 10 fC is therefore about 1.5 ns, against the plan's 1 ns, and a 3 mV offset still holds the 5 ns row.
+The review's run with a 3 mV source in series with one CFD input is `signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C` (in `make records`). It shifts the delayed-side input device's threshold by 3 mV of each sign, which equals a source in series with its gate. It gives 4.53 ns of walk at +3 mV (10 fC at 67.4 ns, 100 fC at 62.9 ns) and 4.00 ns at -3 mV (57.8 and 61.8 ns), with no pulse at 1.5 fC and one at every charge from 10 to 100 fC (schematic core). The walk per millivolt at 10 fC is therefore about 1.5 ns, against the plan's 1 ns, and a 3 mV offset still holds the 5 ns row.
 
 ## Crossings
 
@@ -83,17 +90,17 @@ The review's run with a 3 mV source in series with one CFD input is `signoff sim
 
 | Crossing | function | gain mV/fC | INL % | peaking ns | CSA margin deg | shaper margin deg | pole C spread % |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -20 C (the CI corner) | met | 4.99 | 0.07 | 52.1 to 52.6 | 91.4 | 69.8 | 0.83 |
-| ss, 1.98 V, -20 C | met | 5.12 | 0.17 | 51.6 to 51.8 | 89.3 | 68.0 | 0.58 |
-| ff, 1.62 V, 85 C | met | 4.32 | 0.18 | 47.0 to 47.4 | 86.8 | 61.4 | 0.90 |
-| ss, res and cap low, 1.62 V, -20 C | met | 5.20 | 0.31 | **38.4 to 38.8** | 86.0 | 60.5 | 0.83 |
-| ss, res and cap low, 1.62 V, 85 C | met | 4.83 | 0.25 | 43.6 to 44.1 | 83.7 | 61.3 | 1.00 |
-| ff, res and cap high, 1.98 V, -20 C | met | 4.93 | 0.20 | 55.1 to 55.6 | 91.8 | 68.3 | 0.54 |
-| ff, res and cap high, 1.98 V, 85 C | met | 4.43 | 0.13 | **62.9 to 63.0** | 89.1 | 71.1 | 0.64 |
+| ss, 1.62 V, -20 C (the CI corner) | met | 4.99 | 0.07 | 52.2 to 52.6 | 91.4 | 69.8 | 0.83 |
+| ss, 1.98 V, -20 C | met | 5.12 | 0.18 | 51.6 to 51.8 | 89.3 | 68.0 | 0.58 |
+| ff, 1.62 V, 85 C | met | 4.32 | 0.17 | 47.0 to 47.4 | 86.8 | 61.4 | 0.90 |
+| ss, res and cap low, 1.62 V, -20 C | met | 5.20 | 0.31 | **38.5 to 38.9** | 86.0 | 60.5 | 0.83 |
+| ss, res and cap low, 1.62 V, 85 C | met | 4.82 | 0.25 | 43.7 to 44.1 | 83.7 | 61.3 | 1.00 |
+| ff, res and cap high, 1.98 V, -20 C | met | 4.93 | 0.20 | 55.3 to 55.6 | 91.8 | 68.3 | 0.54 |
+| ff, res and cap high, 1.98 V, 85 C | met | 4.41 | 0.14 | **62.9 to 63.0** | 89.1 | 71.1 | 0.64 |
 
-The function column is the channel bench: no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. It is met at all seven crossings, so the arming comparator keeps its threshold at ff, 1.62 V, 85 C, where the cell before this revision armed on a 1.5 fC pulse (its rising trip was 6.6 mV there and is 15.6 mV now, Records below; notes/cfd.md has the fourteen attempts). The gain at ff, 1.62 V, 85 C holds the 4.25 mV/fC bound by 1.8 %.
+The function column is the channel bench: no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. It is met at all seven crossings, so the arming comparator keeps its threshold at ff, 1.62 V, 85 C, where an earlier cell armed on a 1.5 fC pulse (its rising trip was 6.6 mV there, and it is 14.6 mV with the faster first stage, Records below). The gain at ff, 1.62 V, 85 C holds the 4.25 mV/fC bound by 1.6 %.
 
-The two misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. They stand in `signoff/pending` (crossing_peaking). The one attempt at narrowing the spread, the third pole on a native capacitor behind a fourth follower, cost 165 e at ss_1v62_85C and was not adopted (notes/shaper.md, attempt 10).
+The two misses were expected by the plan: the passives against the transistors span more R times C than the 40 to 60 ns window allows, so peaking runs out at ss with res and cap low at -20 C and at ff with res and cap high at 85 C. In a CR-RC^3 the peaking moves by about a quarter of each time constant's relative change, and R1 C1 and Rf C3 are poly against MIM, so the passives alone span 1.48 to 1.50, the whole window. Three attempts are recorded: the third pole on a native capacitor behind a fourth follower cost 165 e at ss_1v62_85C, the same with C3 kept at a quarter gave 1530 e and 62.7 ns there (notes/shaper.md, attempt 10), and the native pole capacitors with the time constants centred moved the crossings only from 37.98 and 63.38 ns to 38.51 and 63.04 ns. A T network in Rin would need about 450 MHz of gain-bandwidth in the output stage (design review, finding 40). The row is therefore out of reach and stands in `signoff/pending` (crossing_peaking) with these figures.
 
 ## Model
 
@@ -119,11 +126,11 @@ The gain points beyond 100 fC are the model's alone, from its output limit fitte
 
 | Record | Run | Result |
 |---|---|---|
-| CPU time of one 2 us charge at ss_1v62_m20C | runs/charge_time.sp, `make records` | 22.4 s of analysis time with the core extracted, 11.5 s with the schematic core |
+| CPU time of one 2 us charge at ss_1v62_m20C | runs/charge_time.sp, `make records` | 78.2 s of analysis time with the core extracted, 37.4 s with the schematic core, on a machine that ran a signoff run and `make crossings` at the same time (22.4 and 11.5 s on an idle machine for the previous revision) |
 | idle current of each block | runs/block_current.sp at tt_1v80_27C, `make records` | table under Blocks |
-| headroom at ss, 1.62 V, -20 C | runs/headroom.sp, `make records`, schematic core | Vds minus Vdsat at rest and its least value over a 100 fC pulse: M1 0.87 and 0.85 V, fold sink 75 and 75 mV, NMOS cascode 71 and 65 mV, PMOS load 74 and 73 mV, load cascode 0.52 and 0.38 V, follower sink 0.56 V, CR amplifier's output device 0.63 and 0.20 V, arming pairs 0.44 to 0.60 V at rest and 25 mV (xin_avg) to 0.43 V at the peak; vcr 3.3 mV below the input |
-| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C, `make records`, schematic core | M1 0.90 and 0.88 V, fold sink 60 and 60 mV, NMOS cascode 0.35 and 0.34 V, PMOS load 65 and 62 mV, load cascode 0.23 V and 67 mV, CR amplifier's output device 0.96 and 0.59 V, arming pairs 0.24 to 0.50 V at rest and -39 mV (xin_avg) to 0.23 V at the peak |
-| arming trip at ff, 1.62 V, 85 C | runs/arming_trip.sp, `make records` | rising 15.6 mV, falling 11.6 mV, hysteresis 4.0 mV, stuck timeout 2.0 us |
+| headroom at ss, 1.62 V, -20 C | runs/headroom.sp, `make records`, schematic core | Vds minus Vdsat at rest and its least value over a 100 fC pulse: M1 0.87 and 0.85 V, fold sink 75 and 75 mV, NMOS cascode 71 and 65 mV, PMOS load 74 and 73 mV, load cascode 0.52 and 0.38 V, follower sink 0.56 V, CR amplifier's output device 0.63 and 0.20 V, arming pairs 0.53 to 0.67 V at rest and 0.22 V (xin_avg) to 0.60 V at the peak, arming tails 0.27 V or more; vcr 3.3 mV below the input |
+| headroom at ff, 1.62 V, 85 C | runs/headroom.sp at ff_1v98_m20C with vdd 1.62 V and 85 C, `make records`, schematic core | M1 0.90 and 0.88 V, fold sink 60 and 60 mV, NMOS cascode 0.35 and 0.34 V, PMOS load 65 and 62 mV, load cascode 0.23 V and 67 mV, CR amplifier's output device 0.96 and 0.59 V, arming pairs 0.29 to 0.54 V at rest and 74 mV (xin_avg) to 0.50 V at the peak, arming tails 0.40 V or more |
+| arming trip at ff, 1.62 V, 85 C | runs/arming_trip.sp, `make records` | rising 14.6 mV, falling 10.4 mV, hysteresis 4.1 mV, stuck timeout 2.0 us |
 | input capacitance of the drawn core | benches/core_input.sp in `signoff run signoff/csa_core.toml` | 1.98 to 2.16 pF over the corners, extracted |
 
-Every listed device keeps 50 mV over its Vdsat at rest and at the 100 fC peak, except the arming comparator's pair device on avg at the peak, where the comparator is fully tripped. That case, with its one attempt, is in notes/cfd.md and stands in `signoff/pending`.
+Every listed device keeps 50 mV over its Vdsat at rest and at the 100 fC peak. The arming comparator's pair device on avg, which left saturation at the peak before this revision (-39 mV at ff, 1.62 V, 85 C), keeps 74 mV there with the faster first stage's lower loads.

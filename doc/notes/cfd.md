@@ -28,9 +28,9 @@ The average is four 334 kOhm poly segments into four MIM capacitors. An nfet swi
 
 ## Arming
 
-Arming is a differential-difference comparator. An lvt pfet pair (250 um2 each, two fingers) compares shaper_out with avg, and a standard pfet pair (600 um2 each, two fingers) compares thr with vss, each on 8 uA, into two shared 61 kOhm loads that drop about 0.5 V at tt. The drop is set by the threshold pair, whose sources sit near 1 V and which keeps 0.32 V over Vdsat at ss_1v62_85C. A second lvt pfet stage (48 um2 a device) on 7.5 uA with a 3 um by 3 um nfet mirror load, and an nfet output stage at the mirror's current density, give rail-to-rail levels. A 0.17 uA current is switched into one load while armed, which sets 3.3 to 4.0 mV of hysteresis at the input.
+Arming is a differential-difference comparator. An lvt pfet pair (200 um by 1.25 um each, four fingers) compares shaper_out with avg, and a standard pfet pair (240 um by 2.5 um each, four fingers) compares thr with vss, each on 20 uA, into two shared 20 kOhm loads that drop about 0.4 V at tt. A second lvt pfet stage (30 um by 1.2 um a device, body at vdd) on 15 uA with a 6 um by 3 um nfet mirror load drives a small nfet output stage (0.8 um by 0.5 um against a 2 uA pull-up), which gives rail-to-rail levels. A 0.57 uA current is switched into one load while armed, which sets 3.4 to 4.1 mV of hysteresis at the input.
 
-The first stage's gain is about 3.7, and the threshold pair's headroom bounds it, because with the signal pair in weak inversion the gain is the load's drop over about 0.13 V. The same drop sets the second stage's room, since the second pair's sources sit one lvt Vsg above the loads while its mirror needs 0.69 to 0.76 V of gate. At ff, 1.62 V, 85 C the pair keeps its gain with the loads at 0.38 and 0.43 V (second-stage outputs 60 mV apart at rest, 279 mV at tt).
+The first stage's gain is 3.1 at tt (2.8 to 3.3 at the corners) and its time constant at rest 5.1 ns (4.0 to 6.3 ns), from an AC run of a scratch deck with the bias block real and both inputs at 0.481 V (schematic, not kept). The second stage's gates are most of the capacitance on sum_p and sum_n, so the signal pair is wide for its gm and the second stage is as small as the trip spread allows. The load drop is bounded from both sides at ff, 1.62 V, 85 C. The second pair's sources sit one lvt Vsg above the loads while its mirror needs 0.68 V of gate, and at the peak of 100 fC xin_avg carries the whole signal tail while its drain rises by half of the drop. The body of the second pair at vdd lifts its sources by about 0.12 V, so at that crossing the pair keeps 0.2 V from source to drain and its outputs rest 105 mV apart (314 mV at tt). xcs trips once cmp_y has fallen 21 mV below cmp_x there, so the output stage follows the first stage's balance and not its own.
 
 The stuck timer charges 0.39 pF from a 100 nA mirror while the comparator is armed and is reset as soon as it drops. After 2.0 to 3.2 us it holds arm low. The average then tracks shaper_out with arm low, until the comparator drops at the falling trip point and the timer is reset. After a supply ramp the comparator is armed because the average starts at zero, so arm is high for a few microseconds during the ramp and is then held low while the average charges, for about 25 us. A 1 pC pulse keeps arm high for about 1.3 us, well inside the timer.
 
@@ -41,30 +41,32 @@ out is the NAND of fire and enable, where enable is arm and not block, so the CF
 | Cell | tt_1v80_27C |
 |---|---|
 | cfd | 50.7 uA |
-| arming | 34.8 uA |
-| both | 85.5 uA |
+| arming | 66.1 uA |
+| both | 116.8 uA |
 
-Each figure includes the block's 10 uA ib diode. The cfd figure comes from an idle transient of a scratch deck that was not kept. The arming figure comes from an idle transient of a scratch deck (bias block real, shaper_out and avg from ideal sources, schematic, not kept), which gives 34.1 uA for the cell before this revision. The gating logic draws no static current, and the second stage's tail went from 6 to 7.5 uA. The power row reads 2.364 mW at tt (`signoff sim signoff/baofe.toml power --corner tt_1v80_27C`).
+Each figure includes the block's 10 uA ib diode. The cfd figure comes from an idle transient of a scratch deck that was not kept. The arming figure comes from an idle transient of a scratch deck (bias block real, shaper_out and avg replayed from the walk bench, schematic, not kept), which gives 34.8 uA for the earlier cell. The gating logic draws no static current. The power row reads 2.405 mW at tt (`signoff sim signoff/baofe.toml power --corner tt_1v80_27C --samples 0`), against 2.349 mW before.
 
 ## Figures at the corners
 
-All from the channel benches, `signoff sim signoff/baofe.toml overload channel walk leakage polarity startup --corner tt_1v80_27C,ss_1v62_85C,ss_1v62_m20C,ff_1v98_m20C --samples 0`, csa_core extracted. Delays are from the injection edge to out's rising edge.
+All from the signoff run of the design notes (walk, channel, overload, leakage, polarity, startup and double_hit benches), csa_core extracted. Delays are from the injection edge to out's rising edge.
 
 | Figure | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
 |---|---|---|---|---|
-| delay at 10 / 20 / 40 / 70 / 100 fC (ns) | 61.50 / 61.47 / 60.99 / 61.01 / 61.00 | 74.75 / 74.53 / 74.06 / 74.04 / 74.05 | 67.53 / 67.06 / 67.03 / 67.02 / 67.05 | 50.89 / 50.66 / 50.40 / 50.40 / 50.27 |
-| walk, 10 to 100 fC | 0.50 ns | 0.71 ns | 0.51 ns | 0.62 ns |
-| arm ahead of out at 10 fC | 8.9 ns | 10.4 ns | 10.6 ns | 7.4 ns |
+| delay at 10 / 20 / 40 / 70 / 100 fC (ns) | 63.39 / 62.91 / 62.41 / 62.39 / 62.40 | 76.02 / 75.53 / 75.03 / 75.03 / 75.03 | 69.02 / 68.53 / 68.03 / 68.03 / 68.03 | 52.99 / 52.55 / 52.16 / 51.98 / 51.99 |
+| walk, 10 to 100 fC | 0.99 ns | 0.99 ns | 0.99 ns | 1.01 ns |
+| arming delay at 10 fC | 10.4 ns | 12.2 ns | 12.0 ns | 9.0 ns |
+| arm ahead of out at 10 fC | 27.0 ns | 32.0 ns | 30.1 ns | 22.1 ns |
 | out pulses at 0 / 1.5 / 10 / 100 fC | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 |
 | out pulses for a positive 100 fC hit | 0 | 0 | 0 | 0 |
 | out pulses for a 1 pC hit / for 10 fC 5 us later | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| delay of that 10 fC hit | 61.50 ns | 75.03 ns | 67.56 ns | 50.71 ns |
-| 10 fC with 100 nA of leakage: pulses, peak change | 1, +0.85 % | 1, +2.42 % | 1, +2.04 % | 1, -0.79 % |
+| delay of that 10 fC hit | 63.39 ns | 76.03 ns | 69.02 ns | 53.03 ns |
+| 10 fC with 100 nA of leakage: pulses, peak change | 1, -0.20 % | 1, +1.99 % | 1, +2.23 % | 1, -1.57 % |
 | start-up: out edges from 50 to 100 us, hit at 100 us | 0, fires once | 0, fires once | 0, fires once | 0, fires once |
+| two 50 fC hits: least separation that fires twice | 100 ns | 100 ns | 100 ns | 75 ns |
 
-At the six crossings of runs/crossings.toml (`signoff sim runs/crossings.toml channel`, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over 16 mismatch samples at tt_1v80_27C (`signoff sim signoff/baofe.toml walk channel --samples 16 --corner tt_1v80_27C`) walk spans 0.01 to 2.97 ns, arm leads out by 6.2 to 14.2 ns at 10 fC, and every sample gives exactly one pulse at 10 and 100 fC and none at 0 and 1.5 fC. Before this revision arm led by 13.4 ns at tt and 10.5 to 18.7 ns over the samples. The arm lead fell because the higher loads and the larger second stage, which hold the trip spread, slow the first stage. It stays above the 5 ns row.
+At the seven crossings of `make crossings` (runs/crossings.toml, extracted core) the channel gives no pulse at 0 and 1.5 fC and exactly one at 10 and 100 fC. Over the 16 mismatch samples of the walk bench at tt_1v80_27C in the same signoff run, walk spans 0.07 to 2.49 ns, arm leads out by 23.8 to 28.4 ns at 10 fC, the arming delay spans 10.0 to 12.0 ns, INL 0.12 to 0.33 %, and every sample gives exactly one pulse at each charge from 10 to 100 fC and none at 0 and 1.5 fC. The cell before the faster first stage led by 6.45 to 10.71 ns over the same samples.
 
-The hump of a 1 pC hit falls inside block at every corner, as the table shows (times after the hit, from a scratch probe of 0.1, 0.5, 1 and 3 pC hits with the flag nodes saved, extracted core, not kept). The hump's crossing ends within 15 ns of csa_out leaving the rail, and block holds for 0.47 to 0.66 us more. A 0.5 pC hit and a 3 pC hit also give exactly one out pulse at the four corners, and 0.1 pC never sets the flag.
+The hump of a 1 pC hit falls inside block at every corner, as the table shows (times after the hit, from a scratch probe of 0.1, 0.5, 1 and 3 pC hits with the flag nodes saved, extracted core, not kept, run on the cell before the faster first stage and the CFD's ready hold, which move out's edge by about 1.4 ns and leave the flag as it was). The hump's crossing ends within 15 ns of csa_out leaving the rail, and block holds for 0.47 to 0.66 us more. A 0.5 pC hit and a 3 pC hit also give exactly one out pulse at the four corners, and 0.1 pC never sets the flag.
 
 | 1 pC hit | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
 |---|---|---|---|---|
@@ -81,17 +83,17 @@ The arming trip points come from `runs/arming_trip.sp`, run with
 
     signoff sim runs/runs.toml arming_trip --schematic --samples 16 --corner tt_1v80_27C
 
-It ramps shaper_out at 2 mV/us against a fixed 0.5 V average for the rising trip, and down from 20 mV at 10 mV/us for the falling trip, so that the stuck timer does not end the test first. The falling figure therefore reads a few tenths of a millivolt low (an estimate from the comparator's delay, not a run). Over 16 samples the rising trip spans 13.2 to 17.5 mV (sigma 1.32 mV), the falling trip 9.3 to 13.4 mV (sigma 1.29 mV) and the hysteresis 3.7 to 4.0 mV. Before this revision the same command gives 12.1 to 17.8 mV (sigma 1.78 mV). The 1.13 mV recorded earlier for that cell does not come back from its committed netlist.
+It ramps shaper_out at 2 mV/us against a fixed 0.5 V average for the rising trip, and down from 20 mV at 10 mV/us for the falling trip, so that the stuck timer does not end the test first. The falling figure therefore reads a few tenths of a millivolt low (an estimate from the comparator's delay, not a run). Over 16 samples the rising trip spans 12.9 to 16.9 mV (sigma 1.24 mV), the falling trip 9.1 to 13.0 mV (sigma 1.22 mV) and the hysteresis 3.7 to 4.0 mV. The earlier cell gives 13.5 to 17.2 mV (sigma 1.13 mV) with the same command today, not the 1.32 mV recorded for it.
 
 | Corner | Rising / falling trip | Stuck timeout | thr device | vss device |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 15.3 / 11.4 mV | 2.7 us | 0.56 V | 0.49 V |
-| ss, 1.62 V, 85 C, res high | 14.3 / 10.4 mV | 3.2 us | 0.38 V | 0.32 V |
-| ss, 1.62 V, -20 C, res high | 15.8 / 12.4 mV | 3.0 us | 0.60 V | 0.52 V |
-| ff, 1.98 V, -20 C, res low | 16.2 / 12.5 mV | 2.3 us | 0.70 V | 0.64 V |
-| ff, 1.62 V, 85 C, res low | 15.6 / 11.6 mV | 2.0 us | 0.50 V | 0.45 V |
+| tt, 1.8 V, 27 C | 15.0 / 11.2 mV | 2.7 us | 0.62 V | 0.57 V |
+| ss, 1.62 V, 85 C, res high | 14.0 / 10.0 mV | 3.2 us | 0.45 V | 0.40 V |
+| ss, 1.62 V, -20 C, res high | 15.8 / 12.4 mV | 3.0 us | 0.67 V | 0.61 V |
+| ff, 1.98 V, -20 C, res low | 16.1 / 12.5 mV | 2.3 us | 0.76 V | 0.70 V |
+| ff, 1.62 V, 85 C, res low | 14.6 / 10.5 mV | 2.0 us | 0.54 V | 0.50 V |
 
-The last two columns are Vds minus Vdsat of the threshold pair at rest. The ff, 1.62 V, 85 C line is `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`. With res high at that crossing (a scratch configuration with a corner of its own) the trips are 14.7 / 10.4 mV and the threshold pair keeps 0.37 and 0.31 V.
+The last two columns are Vds minus Vdsat of the threshold pair at rest. The ff, 1.62 V, 85 C line is `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`. With res high at that crossing (a scratch configuration with a corner of its own) the trips are 14.3 / 10.1 mV and the threshold pair keeps 0.44 and 0.39 V. Over 16 samples at ff, 1.62 V, 85 C the rising trip spans 12.0 to 16.6 mV (sigma 1.42 mV), against 13.6 to 18.1 mV for the earlier cell.
 
 The offset record is `runs/cfd_offset.sp` on the whole channel, run with
 
@@ -175,7 +177,7 @@ At ff, 1.62 V, 85 C the comparator armed at 6.6 mV rising for a 15 mV thr, so a 
 | 13 | as 11, threshold pair 120 um by 5 um, both pairs in two fingers, second stage 30 um by 2 um on 7.5 uA, output stage on 3 uA | 17.1 mV | 1.23 mV, estimate | arm lead 5.0 ns at tt | not adopted |
 | 14 | as 13 with the second stage 24 um by 2 um and the output stage as before | 15.6 mV | 1.32 mV | 14.3 to 16.2 mV at the corners, walk 0.50 to 0.71 ns, arm lead 7.4 to 10.6 ns, ENC as the cell before once checked against the transient (see below) | adopted |
 
-Attempts 1 to 7 predate the gated cell. Attempts 8 to 14 come from scratch copies of the cell: trips from runs/arming_trip.sp (schematic, the crossing as a corner of a scratch configuration, the same as `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`), the estimates from the sensitivity deck, arm lead and walk of 11 from the walk bench and of 12 and 13 from a scratch timing deck at tt (extracted core). Attempt 14 is the cell as committed, with every figure from the runs named in Records and Figures at the corners.
+Attempts 1 to 7 predate the gated cell. Attempts 8 to 14 come from scratch copies of the cell: trips from runs/arming_trip.sp (schematic, the crossing as a corner of a scratch configuration, the same as `--corner ff_1v98_m20C --at vdd=1.62 --at temp=85`), the estimates from the sensitivity deck, arm lead and walk of 11 from the walk bench and of 12 and 13 from a scratch timing deck at tt (extracted core). Attempt 14 was the committed cell until the faster first stage (section "The arming comparator armed late"), and its figures came from the runs named in Records and Figures at the corners.
 
 ### The trip deck ran into the stuck timer
 
@@ -237,7 +239,45 @@ With that fixture, the final channel with the arming cell before this revision a
 
 Once shaper_out stands far above avg the signal pair is fully steered, xin_avg carries the whole 8 uA into sum_n, and the threshold pair's share lands there too. sum_n then rises by about a quarter of a volt and sum_p falls by as much, so xin_avg keeps 25 mV over its Vdsat at the peak of a 100 fC pulse at ss, 1.62 V, -20 C and -39 mV at ff, 1.62 V, 85 C, against 516 and 278 mV at rest (runs/headroom.sp, schematic). xin_thr keeps 62 and 118 mV there. The comparator is fully tripped at that moment, so the trip points and the timing do not depend on it, but the review asked for 50 mV on every pair device.
 
-A pair of nfet_01v8_lvt diodes (w = 1 um, l = 0.5 um), connected anti-parallel between sum_p and sum_n so that they stay off near the trip, was tried first. It moved the margins at the peak only to 33 and -37 mV, because the diodes see 0.25 V of source bias and need about 0.5 V of difference to conduct, which is all the swing there is (the same headroom command on a scratch copy of the cell, not kept). It was not adopted. The swing is the loads' drop times the share of the tail that moves, so it falls with the load resistance, which is also the arming comparator's speed lever. The item stays listed until the first stage is rebuilt for a shorter arming delay.
+A pair of nfet_01v8_lvt diodes (w = 1 um, l = 0.5 um), connected anti-parallel between sum_p and sum_n so that they stay off near the trip, was tried first. It moved the margins at the peak only to 33 and -37 mV, because the diodes see 0.25 V of source bias and need about 0.5 V of difference to conduct, which is all the swing there is (the same headroom command on a scratch copy of the cell, not kept). It was not adopted. The swing is the loads' drop times the share of the tail that moves, so it falls with the load resistance, which is also the arming comparator's speed lever. The faster first stage of the next section swings about 0.2 V, and at the peak xin_avg keeps 217 mV at ss, 1.62 V, -20 C and 74 mV at ff, 1.62 V, 85 C, and xin_thr 254 and 234 mV (the same headroom commands, schematic).
+
+### The arming comparator armed late
+
+At 10 fC the earlier cell raised arm 22 to 32 ns after shaper_out minus avg crossed thr, so arm led out by only 7.25 ns at ff_1v98_m20C and would have come after the CFD crossing at the shortest peaking setting. The arming delay here is the time of arm's rising 50 % edge minus the first time after the injection edge at which shaper_out minus avg rises through thr, read from the walk bench's 10 fC run. At tt its 26.9 ns (replay deck below) divided into 12.5 ns until the first stage balanced, 9.1 ns for cmp_y to fall from its rest near tail_c to cmp_x, 4.7 ns for armed to rise on 1.8 uA and 0.6 ns for the gate. The first stage's time constant at rest was 18 ns (61 kOhm with about 0.3 pF a node), and the second stage's gates made most of that capacitance. cmp_y rests near tail_c because the first stage's rest difference steers the second pair fully, so it swings 0.2 to 0.5 V before the output stage trips.
+
+The present cell runs the first stage on 20 uA a tail into 20 kOhm, widens both pairs at the same areas for gm, gives the second stage twice the current with a smaller pair, and replaces the output stage by a small device against 2 uA. The second pair's body at vdd and the strength of xcs keep the trip at ff, 1.62 V, 85 C, where the second pair sits close to triode.
+
+| Figure | tt_1v80_27C | ss_1v62_85C | ss_1v62_m20C | ff_1v98_m20C |
+|---|---|---|---|---|
+| arming delay at 10 fC, before / now | 26.84 / 10.43 ns | 32.16 / 12.15 ns | 30.01 / 11.99 ns | 22.44 / 8.89 ns |
+| arm lead at 10 fC, before / now | 9.15 / 25.59 ns | 10.51 / 30.53 ns | 10.58 / 28.58 ns | 7.25 / 20.83 ns |
+| walk, before / now | 1.00 / 1.00 ns | 1.00 / 1.00 ns | 0.90 / 0.86 ns | 1.32 / 1.06 ns |
+| ENC, before / now | 1194.2 / 1194.5 e | 1344.5 / 1344.8 e | 982.4 / 982.6 e | 1120.8 / 1121.2 e |
+
+Delays, leads and walk come from `signoff sim signoff/baofe.toml walk --corner tt_1v80_27C,ss_1v62_85C,ss_1v62_m20C,ff_1v98_m20C --samples 0` and ENC from the noise bench run the same way, csa_core extracted, each for both cells. The channel gives no pulse at 0 and 1.5 fC and one at 10 and 100 fC at the four corners and at the seven crossings of make crossings. Those figures predate the CFD's ready hold. In 6 of the 16 mismatch samples at tt this cell armed before the CFD's latch had been set unfired, and the hold answers that (section "The faster arming comparator armed before the lobe"). The signoff figures with the hold are under Figures at the corners.
+
+What sets the trip points was checked with the hysteresis switch removed in a scratch copy of the cell and a DC sweep of the input (schematic, not kept). Where the first stage balances, the trip lies at 13.97 mV at ss_1v62_85C and 14.24 mV at ff, 1.62 V, 85 C, against 15.02 to 16.14 mV at the cold corners and at tt (14.05 to 16.02 mV for the earlier cell). That part does not depend on the stage's speed. The earlier cell tripped at 15.6 mV at the hot crossing because its second stage, short of gain there, added 1.2 mV, and the new cell's output stage moves it by a few tenths of a millivolt at most.
+
+Each attempt below starts from the one named in its change. Delays are arming delays at tt_1v80_27C / ss_1v62_85C / ss_1v62_m20C / ff_1v98_m20C from a scratch deck that replays the walk bench's 10 fC shaper_out, avg and fire of each corner into the arming cell with the real bias block (schematic, not kept), which gives the earlier cell within 0.1 ns of the walk bench. The crossing is ff, 1.62 V, 85 C, trips come from runs/arming_trip.sp and sigma from its 16 samples at tt (schematic), and the headroom at the peak of 100 fC comes from runs/headroom.sp at the crossing (schematic).
+
+| Attempt | Change | Arming delay | Other figures | Outcome |
+|---|---|---|---|---|
+| 1 | loads 63 um (20 kOhm), first-stage tails 24 uA | 20.1 / 23.9 / 22.0 / 16.7 ns | first-stage time constant 5.6 ns, gain 3.08 | the second stage became the slowest part |
+| 2 | 1 with the second stage on 15 uA over a 6 um by 3 um mirror, xcs 1.2 um by 1 um against 4.4 uA | 13.1 / 15.4 / 14.0 / 11.1 ns | rising trip 12.0 mV at the crossing, sigma 1.23 mV | not adopted, xcs tripped above cmp_x where the second stage has little gain |
+| 3 | 2 with xcs 2.4 um by 2 um | 16.8 / 19.9 / 18.1 / 14.2 ns | 14.4 mV at the crossing | not adopted, xcs loads cmp_y |
+| 4 | 2 with diode loads on both second-stage outputs and armed driven by mirrored copies of both currents | 21.6 / 24.5 / 21.4 / 19.4 ns with quarter copies, 17.7 / 20.4 / 17.5 / 15.8 ns with full copies | 7 uA more than 2 with full copies | not adopted, the copies are slow at low current |
+| 5 | 2 with the pull-up mirrored from a copy of xcs biased at cmp_x | 15.8 / 19.0 / 18.1 / 13.3 ns | 18.1 mV at the crossing | not adopted |
+| 6 | 2 with xcs from 1.2 um by 0.8 um to 3.6 um by 1 um | 13.0 / 15.3 / 13.8 / 11.0 ns to 16.7 / 19.7 / 17.6 / 14.2 ns | 13.5 to 17.3 mV at the crossing | 1.8 um by 1 um kept (14.3 / 16.7 / 15.1 / 12.1 ns, 15.9 mV) |
+| 7 | 6 with the signal pair 200 um by 1.25 um and the threshold pair 240 um by 2.5 um | 13.9 / 16.3 / 15.7 / 11.8 ns | gain 3.77, time constant 7.5 ns, sigma 1.16 mV | kept for the gain |
+| 8 | 7 with the second pair 24 um by 1.5 um, 20 um by 1.2 um or 16 um by 1 um | 12.3 / 14.5 / 14.0 / 10.4 ns, 11.1 / 13.2 / 12.9 / 9.3 ns, 10.4 / 12.3 / 12.0 / 8.7 ns | sigma 1.18, 1.22 and 1.30 mV | 20 um by 1.2 um kept, hysteresis current raised to hold 3.5 to 3.7 mV |
+| 9 | 8 with loads 55 um or 50 um for the headroom | 10.3 / 12.1 / 12.1 / 8.7 ns and 9.8 / 11.4 / 11.6 / 8.3 ns | xin_avg 45 and 94 mV at the peak, 16.4 and 17.7 mV at the crossing, sigma 1.28 and 1.33 mV | 50 um kept with a 24 um by 1.5 um second pair (sigma 1.26 mV), but 17.6 mV at the crossing, where the second pair rests 0.11 V from source to drain and cmp_y only 27 mV above cmp_x |
+| 10 | 8 or 9 with the mirror 8 um by 2.5 um | 11.5 / 13.5 / 13.6 / 9.7 ns with xcs 2.4 um by 1 um | 9.1 mV at the crossing with xcs 1.8 um by 1 um, 12.1 and 12.2 mV with 2.4 um by 1 um | not adopted, cmp_x fell below the trip point of xcs |
+| 11 | 9 with the second pair's body at vdd | 11.5 / 13.4 / 12.9 / 9.9 ns | 14.7 mV at the crossing, outputs 120 mV apart at rest there, xtail_c 0.12 V over Vdsat at ss_1v62_m20C | adopted |
+| 12 | 11 with the second pair 30 um by 1.2 um and the output stage from 1.8 um by 1 um on 4.4 uA to 0.6 um by 0.67 um on 2.2 uA | 9.7 / 11.1 / 11.0 / 8.4 ns | 13.8 mV at the crossing | kept for now |
+| 13 | 12 with the first-stage tails on 20 uA into 60 um, or on 16 uA into 75 um | 10.3 / 11.8 / 11.7 / 8.9 ns and 11.1 / 12.9 / 12.8 / 9.6 ns | arm lead at ff_1v98_m20C 20.8 and 20.1 ns, xin_avg 74 and 49 mV at the peak | 20 uA kept |
+| 14 | 13 with xcs 0.8 um by 0.5 um, so that it trips within a few tenths of a millivolt of the first stage's balance | 10.5 / 12.3 / 12.0 / 9.0 ns | 14.6 mV at the crossing, sigma 1.24 mV | adopted |
+
+More second-stage current (20 uA with an 8 um by 3 um mirror) saved about 0.3 ns for 5 uA and was not adopted. An output stage on 5 uA with a larger xcs was slower than on 4.4 uA, and one on 1.2 uA was no faster than on 2.2 uA.
 
 ### Poly resistor sheet value
 

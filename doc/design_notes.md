@@ -2,7 +2,7 @@
 
 The channel is a folded-cascode charge amplifier around a single pfet M1, a CR-RC^3 shaper whose four time constants are poly resistors against capacitors, a constant-fraction discriminator and a leading-edge arming comparator, and a bias network. The input core (M1, Cf, Mf) is drawn and extracted; every other block is simulated from its schematic with junction areas and estimated wire loads. The block notes (notes/csa.md, notes/shaper.md, notes/cfd.md, notes/channel.md, notes/layout.md, notes/model.md) describe each block in detail and keep every design failure met, with its cause and fix. This page gives the budgets, the runs that the review asked for and the state of the rows.
 
-Unless a figure names another run, it comes from the signoff run of the datasheet's results table: `signoff run signoff/baofe.toml` and `signoff run signoff/csa_core.toml` of 2026-12-21 on the circuits and benches of commit a150c9e, with csa_core extracted (capacitance only) and the other blocks from their schematics. Both configurations gave SIGNOFF PASS, with every locked and own row met at every corner and all three planted faults caught. The records below come from `make records`, `make crossings` and `make model-records` on the same circuits.
+Unless a figure names another run, it comes from the signoff run of the datasheet's results table: `signoff run signoff/baofe.toml` and `signoff run signoff/csa_core.toml` of 2026-12-21 on the circuits and benches of commit df6b35e, with csa_core extracted (capacitance only) and the other blocks from their schematics. Every locked and own row of that run is met at every corner, and csa_core gave SIGNOFF PASS. baofe gave SIGNOFF FAIL only because the threshold-pair fault's patch no longer applied to the faster arming first stage. The patch was regenerated after the run, and a channel bench at tt_1v80_27C on a copy with it applied gave no pulse, which fails function_typical as the fault row asks. The records below come from `make records` and `make crossings` on the circuits of commit df6b35e, and `make model-records` on those of commit a150c9e, whose csa_core, csa and shaper are unchanged since.
 
 ## Blocks
 
@@ -38,7 +38,7 @@ The peaking over 10 to 100 fC spans 48.86 to 49.17 ns at tt_1v80_27C, 58.70 to 5
 
 ## Noise
 
-ENC is the integrated output noise of the noise bench over the peak gain of a 1 fC transient, with the core extracted. It reads 1194 e at tt_1v80_27C, 1345 e at ss_1v62_85C, 982 e at ss_1v62_m20C and 1121 e at ff_1v98_m20C, against the 1500 e row. The bench fixture draws 100 pA of strip leakage, which gives the noise analysis one solution (channel notes, "The noise analysis had two solutions").
+ENC is the integrated output noise of the noise bench over the peak gain of a 1 fC transient, with the core extracted. It reads 1194 e at tt_1v80_27C, 1345 e at ss_1v62_85C, 983 e at ss_1v62_m20C and 1121 e at ff_1v98_m20C, against the 1500 e row. The bench fixture draws 100 pA of strip leakage, which gives the noise analysis one solution (channel notes, "The noise analysis had two solutions").
 
 The revision set out from the budget below, with the channel before it at 1536 e at ss_1v62_85C. Both columns come from runs/noise_shares.sp at ss_1v62_85C with the core extracted, the first on the channel before the revision (as the revision's budget quotes it) and the last from `make records`. The run's own total reads 1334 e, against 1345 e from the noise bench, because it divides by the gain of its own 1 fC calibration. Shares add in power.
 
@@ -66,7 +66,7 @@ The later attempts were made block by block on scratch copies and are recorded i
 | 4 | C1 cut from 0.156 to 0.111 pF with R1 lengthened, output gain lowered to 3.3, time constants trimmed | 1359 e | 1536 e | 1134 e | 1282 e | signoff run of that revision, extracted core |
 | 5, not adopted | C1 cut further to 6.85 um, R1 and Rin lengthened to match | 1354 e | 1541 e | 1109 e | 1247 e | `signoff sim` of pulse and noise on a scratch copy of the shaper, extracted core |
 | shaper 6 to 12, CSA 1 to 8 | the attempts of the block notes, each on one block | | | | | block notes |
-| adopted | N = 2 with C1 of two units, quieter CR amplifier with a thick-oxide second stage, native pole capacitors, stronger first follower, tracking sink, load and bias generators, lower CSA rest level, 100 pA of strip leakage in the fixture | 1194 e | 1345 e | 982 e | 1121 e | signoff run named above |
+| adopted | N = 2 with C1 of two units, quieter CR amplifier with a thick-oxide second stage, native pole capacitors, stronger first follower, tracking sink, load and bias generators, lower CSA rest level, 100 pA of strip leakage in the fixture | 1194 e | 1345 e | 982 e | 1121 e | signoff run of the circuits of commit a150c9e (the run named above gives 1194, 1345, 983 and 1121 e) |
 
 The locked row is met at every corner. The revision's aim of 1300 e is missed at ss_1v62_85C by 45 e and stands in `signoff/pending` (enc_aim). The 1100 e stretch row is met only at ss_1v62_m20C. What limits each group is given with the budget: the fold sink and the load are held by their headroom at the two 1.62 V crossings (Records below), the stages after the CR network by the swing that cr_out has at ss_1v62_m20C and by INL at ff_1v98_m20C, and the third pole's move to a native capacitor behind a fourth follower cost 165 e at ss_1v62_85C (shaper attempt 10), so it was not adopted.
 

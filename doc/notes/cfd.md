@@ -40,11 +40,11 @@ out is the NAND of fire and enable, where enable is arm and not block, so the CF
 
 | Cell | tt_1v80_27C |
 |---|---|
-| cfd | 50.7 uA |
-| arming | 66.1 uA |
-| both | 116.8 uA |
+| cfd | 50.9 uA |
+| arming | 68.5 uA |
+| both | 119.4 uA |
 
-Each figure includes the block's 10 uA ib diode. The cfd figure comes from an idle transient of a scratch deck that was not kept. The arming figure comes from an idle transient of a scratch deck (bias block real, shaper_out and avg replayed from the walk bench, schematic, not kept), which gives 34.8 uA for the earlier cell. The gating logic draws no static current. The power row reads 2.405 mW at tt (`signoff sim signoff/baofe.toml power --corner tt_1v80_27C --samples 0`), against 2.349 mW before.
+Each figure includes the block's 10 uA ib diode and comes from runs/block_current.sp in `make records` (csa_core extracted), which puts each block on its own supply node. The arming cell drew 34.8 uA before the faster first stage, which added about 31 uA, and the overload flag, which adds about 2.5 uA. The power row reads 2.409 mW at tt in the signoff run, against 2.349 mW before.
 
 ## Figures at the corners
 

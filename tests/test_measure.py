@@ -11,6 +11,12 @@ from measure import benches
 CASES = Path(__file__).parent / "cases"
 
 
+def check_case(name, tmp_path, tolerance):
+    case, figures = run_case(name, tmp_path)
+    for key, value in case["expect"].items():
+        assert figures[key] == pytest.approx([value], abs=tolerance), key
+
+
 def run_case(name, tmp_path):
     case = synth.make(CASES / f"{name}.json", tmp_path)
     lines = benches.BENCHES[case["bench"]](tmp_path, case["vdd"])
@@ -124,9 +130,7 @@ WALK_CASES = [
 
 @pytest.mark.parametrize("name", WALK_CASES)
 def test_walk_cases(name, tmp_path):
-    case, figures = run_case(name, tmp_path)
-    for key, value in case["expect"].items():
-        assert figures[key] == pytest.approx([value], abs=0.05), key
+    check_case(name, tmp_path, 0.05)
 
 
 def test_walk_reports_rest_levels(tmp_path):
@@ -149,12 +153,15 @@ def test_missing_file_fails(tmp_path):
         benches.channel(tmp_path, 1.8)
 
 
+def garble(path, line):
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+
+
 def test_garbled_file_fails(tmp_path):
     synth.make(CASES / "channel_good.json", tmp_path)
-    path = tmp_path / "channel_q10.dat"
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    garble(tmp_path / "channel_q10.dat", 500)
     with pytest.raises(MeasureError):
         benches.channel(tmp_path, 1.8)
 
@@ -260,10 +267,7 @@ def test_walk_missing_file_fails(charge, tmp_path):
 
 def test_walk_garbled_file_fails(tmp_path):
     synth.make(CASES / "walk_arm_lead.json", tmp_path)
-    path = tmp_path / "walk_q0.dat"
-    lines = path.read_text().splitlines()
-    lines[900] = lines[900].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    garble(tmp_path / "walk_q0.dat", 900)
     with pytest.raises(MeasureError):
         benches.walk(tmp_path, 1.8)
 
@@ -286,9 +290,7 @@ DOUBLE_HIT_CASES = [
 
 @pytest.mark.parametrize("name", DOUBLE_HIT_CASES)
 def test_double_hit_cases(name, tmp_path):
-    case, figures = run_case(name, tmp_path)
-    for key, value in case["expect"].items():
-        assert figures[key] == [value], key
+    check_case(name, tmp_path, 0)
 
 
 def test_double_hit_prints_every_separation(tmp_path):
@@ -308,10 +310,7 @@ def test_double_hit_missing_file_fails(separation, tmp_path):
 
 def test_double_hit_garbled_file_fails(tmp_path):
     synth.make(CASES / "double_hit_resolved.json", tmp_path)
-    path = tmp_path / "double_hit_s300.dat"
-    lines = path.read_text().splitlines()
-    lines[700] = lines[700].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    garble(tmp_path / "double_hit_s300.dat", 700)
     figures = dict(benches.double_hit(tmp_path, 1.8))
     assert figures["double_hit_ns"] == 999
     assert figures["double_hit_extra"] == 1
@@ -354,9 +353,7 @@ def test_double_hit_cli_prints_failing_figures(tmp_path, monkeypatch, capsys):
     ],
 )
 def test_detector_cases(name, tmp_path):
-    case, figures = run_case(name, tmp_path)
-    for key, value in case["expect"].items():
-        assert figures[key] == pytest.approx([value], abs=0.1), key
+    check_case(name, tmp_path, 0.1)
 
 
 def test_polarity_of_a_negative_charge_fails(tmp_path):

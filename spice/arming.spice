@@ -61,15 +61,16 @@ xnor_n1 arm armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xnor_n2 arm stuck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * overload flag
-* csa_out within about 0.15 V of vdd means the csa has left its loop, and the shaper then rises in a slow
-* hump that crosses the cfd again. the flag holds out low from about 0.25 us after csa_out reaches the rail
-* until about 0.5 us after it leaves, so the first pulse of the hit passes and the hump's crossing does not.
+* csa_out within about 0.2 V of vdd means the csa has left its loop, and the shaper then rises in a slow
+* hump that crosses the cfd again. the flag holds out low from 0.1 to 0.2 us after csa_out reaches the rail
+* until 0.5 to 0.7 us after it leaves, so the first pulse of the hit passes and the hump's crossing does not.
 xovl_np ovl_nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xovl_nd ovl_nref ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * rail detector
 * xovl_sense is a copy of the diode at the same source and well, so it carries the diode's current once
-* csa_out reaches the diode's source, about 0.12 V below vdd at every corner, and tens of picoamps at rest
+* csa_out reaches the diode's source, about 0.12 V below vdd at every corner, and under 0.1 nA at rest.
+* against a sink of half that current ovl_det rises with csa_out 0.18 to 0.20 V below vdd.
 xovl_r vdd ovl_top vss sky130_fd_pr__res_high_po w=0.35 l=100
 xovl_d ovl_vb ovl_vb ovl_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xovl_ds ovl_vb ovl_nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

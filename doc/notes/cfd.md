@@ -201,7 +201,7 @@ The first flag compared csa_out with a level 0.2 V below vdd on an nfet pair wit
 
 ### The faster arming comparator armed before the lobe
 
-With the faster arming comparator, arm rises 25 to 38 ns after the hit at tt_1v80_27C, before the early lobe of the pulse has set the CFD latch unfired. In 6 of 16 mismatch samples the latch rested fired, so fire and out pulsed for 1 to 3 ns on arm's rising edge and again at the crossing, two out pulses at 20 to 100 fC (walk bench of the signoff run, samples 5, 7, 8, 9, 10 and 14). The same happened when arm rose again for the second of two hits while the latch still held the first hit's decision, so the double-hit bench counted three pulses at one or two separations at every corner. The hold now also waits for ready, which is set once decide has been low while arm is high and cleared by a low arm. A 16-sample scratch run of 10, 20, 40 and 100 fC at tt_1v80_27C then gave exactly one pulse at every charge and sample (extracted core).
+With the faster arming comparator, arm rises 25 to 38 ns after the hit at tt_1v80_27C, before the early lobe of the pulse has set the CFD latch unfired. In 6 of 16 mismatch samples the latch rested fired, so fire and out pulsed for 1 to 3 ns on arm's rising edge and again at the crossing, two out pulses at 20 to 100 fC (walk bench of the signoff run, samples 5, 7, 8, 9, 10 and 14). The same happened when arm rose again for the second of two hits while the latch still held the first hit's decision, so the double-hit bench counted three pulses at one or two separations at every corner. The hold now also waits for ready, which is set once decide has been low while arm is high and cleared by a low arm. A 16-sample scratch run of 10, 20, 40 and 100 fC at tt_1v80_27C then gave exactly one pulse at every charge and sample (extracted core). Holding arm back instead, with a gate capacitor on armed that delays it by about 6 ns, also passed the 16 samples, but it gave arming delays of 15.0 to 18.2 ns at the four corners against the 15 ns row and arm leads of 14.7 to 24.5 ns (walk bench on a scratch copy, extracted core), so it was not adopted.
 
 ### The ENC rise of the sixth mirror came from the solver
 

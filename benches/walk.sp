@@ -15,11 +15,13 @@ meas tran cal_q integ i(vinj) from=0 to=400n
 let cinj = cal_q/0.1
 set cinj_f = $&cinj
 
+* each run ends 0.9 us after its hit, after out, arm and the pulse's tail have settled, because this bench
+* also runs the 16 mismatch samples
 foreach q 0 1.5 10 20 40 70 100
   let a = $q*1e-15/$cinj_f
   alterparam amp = $&a
   reset
-  tran 0.5n 2u 0 0.5n
+  tran 0.5n 1u 0 0.5n
   wrdata walk_q{$q}.dat v(edge) i(vinj) v(shaper_out) v(out) v(xdut.avg) v(thr) v(xdut.arm) v(xdut.fire)
 end
 .endc

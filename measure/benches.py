@@ -20,6 +20,7 @@ from .figures import (
 from .waves import MeasureError, read_wrdata, reached_end
 
 STOP = 2e-6
+WALK_STOP = 1e-6
 COLUMNS = ["v(edge)", "i(vinj)", "v(shaper_out)", "v(out)"]
 PULSE_CHARGES = [0, 10, 25, 50, 75, 100]
 CHANNEL_CHARGES = {0: 0, 1.5: 0, 10: 1, 100: 1}
@@ -96,9 +97,9 @@ class Run:
 class ChargeRun(Run):
     """The run of one charge, from its file BENCH_qCHARGE.dat."""
 
-    def __init__(self, folder, bench, charge, vdd, columns=COLUMNS):
+    def __init__(self, folder, bench, charge, vdd, columns=COLUMNS, stop=STOP):
         self.charge = charge
-        super().__init__(Path(folder) / f"{bench}_{tag(charge)}.dat", vdd, columns=columns)
+        super().__init__(Path(folder) / f"{bench}_{tag(charge)}.dat", vdd, stop=stop, columns=columns)
 
 
 def expected_pulses(charge):
@@ -158,7 +159,7 @@ def channel(folder, vdd):
 
 
 def walk(folder, vdd):
-    runs = [ChargeRun(folder, "walk", charge, vdd, columns=COLUMNS + REST_COLUMNS) for charge in WALK_CHARGES]
+    runs = [ChargeRun(folder, "walk", charge, vdd, columns=COLUMNS + REST_COLUMNS, stop=WALK_STOP) for charge in WALK_CHARGES]
     timed = [run for run in runs if run.charge in WALK_TIMED]
     first = timed[0]
     lines = [(f"pulses_{label(run.charge)}", len(run.edges) if run.complete else -1) for run in runs]

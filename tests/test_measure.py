@@ -248,7 +248,7 @@ def test_walk_cut_short_fails(tmp_path):
     synth.make(CASES / "walk_arm_lead.json", tmp_path)
     path = tmp_path / "walk_q1.5.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]))
+    path.write_text("\n".join(lines[: len(lines) // 3]))
     figures = dict(benches.walk(tmp_path, 1.8))
     assert figures["function_ok"] == 0
     assert figures["inl_pct"] == 999
@@ -371,7 +371,7 @@ def test_overload_cut_short_fails(tmp_path):
     synth.make(CASES / "overload_good.json", tmp_path)
     path = tmp_path / "overload.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]))
+    path.write_text("\n".join(lines[: len(lines) // 3]))
     figures = dict(benches.overload(tmp_path, 1.8))
     assert figures["overload_first_pulses"] == -1
     assert figures["overload_ok"] == 0
@@ -381,6 +381,6 @@ def test_startup_cut_short_fails(tmp_path):
     synth.make(CASES / "startup_good.json", tmp_path)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]))
+    path.write_text("\n".join(lines[: len(lines) // 3]))
     figures = dict(benches.startup(tmp_path, 1.8))
     assert figures["startup_ok"] == 0

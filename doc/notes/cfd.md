@@ -9,16 +9,17 @@ The constant-fraction discriminator (cfd) fires where the delayed pulse crosses 
 | cfd | shaper_out | input | shaper pulse, resting at 0.45 to 0.6 V |
 | cfd | avg | output | slow baseline average (1.3 MOhm, 3.9 pF) |
 | cfd | arm | input | freezes the average and releases fire while high |
-| cfd | fire | output | CFD decision gated by arm |
+| cfd | fire | output | CFD decision, passed once the latch has been seen unfired while arm is high |
 | cfd | ib | input | 10 uA sink from bias |
+| arming | csa_out | input | overload flag's sense, near vdd only in overload |
 | arming | shaper_out, avg | input | signal pair |
 | arming | thr | input | threshold above vss, 15 mV at the bench, through 10 kOhm |
 | arming | fire | input | from cfd |
 | arming | arm | output | armed and not stuck |
-| arming | out | output | first fire of each arm period, drives 20 fF |
+| arming | out | output | fire while arm is high and the overload flag is clear, drives 20 fF |
 | arming | ib | input | 10 uA sink from bias |
 
-Both cells keep the ports of the first cut, in the same order, and both have vdd and vss last.
+cfd keeps the ports of the first cut. arming gained csa_out as its first port for the overload flag. Both have vdd and vss last.
 
 ## Discriminator
 

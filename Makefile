@@ -65,7 +65,7 @@ clean:
 	rm -rf build
 
 # recorded design runs, outside CI: cpu time of one charge (extracted core and schematic), idle current
-# of each block, headroom,
+# of each block, headroom at every crossing of supply and temperature at tt, ss and ff,
 # noise shares by budget group at tt and ss_1v62_85C, arming trip points over mismatch and at the
 # fast, hot, low-supply crossing, and the cfd offset run
 records: venv gds
@@ -74,8 +74,17 @@ records: venv gds
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C --schematic --out build/records/charge_time_schematic | tail -n 1
 	@grep "Total analysis time" build/records/charge_time_schematic/spec/charge_time/ss_1v62_m20C/run.log
 	$(RUN) signoff sim runs/runs.toml block_current --corner tt_1v80_27C --out build/records/block_current | grep -v '^Not a sign-off'
-	$(RUN) signoff sim runs/runs.toml headroom --corner ss_1v62_m20C --schematic --out build/records/headroom_cold | head -n 1
-	$(RUN) signoff sim runs/runs.toml headroom --corner ff_1v98_m20C --at vdd=1.62 --at temp=85 --schematic --out build/records/headroom_hot | head -n 1
+	@for corner in tt_1v80_27C ss_1v62_85C ff_1v98_m20C; do \
+	  $(RUN) signoff sim runs/runs.toml headroom --corner $$corner --at vdd=1.62,1.98 --at temp=-20,85 --schematic \
+	    --out build/records/headroom_$$corner -j 4 > build/records/headroom_$$corner.log || exit 1; \
+	done
+	@for log in build/records/headroom_*/spec/headroom/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$log)) '/_(rest|pulse)_v = / { \
+	    kind = ($$1 ~ /_rest_v$$/) ? "rest" : "pulse"; \
+	    if (!(kind in least) || $$3 < least[kind]) { least[kind] = $$3; device[kind] = $$1 } } \
+	    /^out_mirror_(rest|pulse)_v = / { mirror = mirror " " $$1 " " $$3 } \
+	    END { printf "%s: least %s %s, least %s %s,%s\n", run, device["rest"], least["rest"], device["pulse"], least["pulse"], mirror }' $$log; \
+	done
 	@for corner in tt_1v80_27C ss_1v62_85C; do \
 	  $(RUN) signoff sim runs/runs.toml noise_shares --corner $$corner --out build/records/noise_shares_$$corner | head -n 1 \
 	    && cat build/records/noise_shares_$$corner/spec/noise_shares/$$corner/post.log || exit 1; \
@@ -85,11 +94,13 @@ records: venv gds
 	$(RUN) signoff sim runs/runs.toml cfd_offset --schematic --corner tt_1v80_27C --out build/records/cfd_offset | grep -v '^Not a sign-off'
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSINGS := ss_1v62_m20C ss_1v98_m20C ff_1v62_85C ss_lowrc_1v62_m20C ss_lowrc_1v62_85C ff_highrc_1v98_m20C ff_highrc_1v98_85C
+CROSSINGS := ss_1v62_m20C ss_1v98_m20C ss_1v98_85C ff_1v62_m20C ff_1v62_85C ff_1v98_85C \
+  tt_1v62_m20C tt_1v62_85C tt_1v98_m20C tt_1v98_85C \
+  ss_lowrc_1v62_m20C ss_lowrc_1v62_85C ff_highrc_1v98_m20C ff_highrc_1v98_85C
 
 crossings: venv gds
 	@for corner in $(CROSSINGS); do \
-	  $(RUN) signoff sim runs/crossings.toml channel pulse csa_loop shaper_loop pole_cv --corner $$corner \
+	  $(RUN) signoff sim runs/crossings.toml channel pulse noise csa_loop shaper_loop pole_cv --corner $$corner \
 	    --out build/crossings/$$corner -j 4 | grep -v '^Not a sign-off'; \
 	done
 

@@ -14,6 +14,12 @@ set devices = ( m1:xcore.xm1.msky130_fd_pr__pfet_01v8
 + follower_sink:xcsa.xmlk.msky130_fd_pr__nfet_01v8
 + cr_sink:xshaper.xa0s.msky130_fd_pr__nfet_g5v0d10v5
 + cr_source:xshaper.xps0.msky130_fd_pr__pfet_01v8
++ out_tail:xshaper.xto.msky130_fd_pr__nfet_01v8
++ out_pair:xshaper.xaop.msky130_fd_pr__nfet_01v8_lvt
++ out_diode:xshaper.xaod.msky130_fd_pr__pfet_01v8_lvt
++ out_mirror:xshaper.xaoo.msky130_fd_pr__pfet_01v8_lvt
++ out_source:xshaper.xaos.msky130_fd_pr__pfet_01v8_lvt
++ out_sink:xshaper.xaok.msky130_fd_pr__nfet_01v8
 + arm_tail_s:xarming.xtail_s.msky130_fd_pr__pfet_01v8_lvt
 + arm_tail_t:xarming.xtail_t.msky130_fd_pr__pfet_01v8_lvt
 + arm_shaper:xarming.xin_s.msky130_fd_pr__pfet_01v8_lvt

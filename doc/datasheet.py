@@ -20,6 +20,7 @@ from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
 SIGNOFF = ROOT / "build" / "signoff" / "baofe"
 CORE = ROOT / "build" / "signoff" / "csa_core"
+HOT = ROOT / "build" / "signoff" / "fast_hot"
 RECORDS = ROOT / "build" / "records"
 DOC = ROOT / "doc"
 MODEL_CORNERS = ["tt_1v80_27C", "ss_1v62_85C"]
@@ -154,11 +155,13 @@ def spectrum_plot():
 # tables
 
 CORNER_ORDER = ["tt_1v80_27C", "ss_1v62_85C", "ss_1v62_m20C", "ff_1v98_m20C"]
+HOT_ORDER = ["ff_1v62_85C", "ff_1v98_85C"]
 # signoff names the netlist of a row; in baofe.toml csa_core is extracted and the rest schematic
 # and "configured" where a bench holds kit devices of its own, not cells
 SOURCES = {
     "baofe.toml": {"schematic": "schematic, csa_core extracted", "configured": "schematic, one pole's devices"},
     "csa_core.toml": {"layout": "extracted"},
+    "fast_hot.toml": {"schematic": "schematic, csa_core extracted"},
 }
 
 
@@ -195,9 +198,9 @@ def run_values(folder):
     return values, statuses
 
 
-def row_cells(row, found, sources):
+def row_cells(row, found, sources, order=CORNER_ORDER):
     """Per-corner values of one row; a mismatch row gives its range over the samples at tt."""
-    cells = {corner: "" for corner in CORNER_ORDER}
+    cells = {corner: "" for corner in order}
     if not found:
         return cells, ""
     by_corner = {}
@@ -217,19 +220,24 @@ def row_cells(row, found, sources):
     return cells, "; ".join(names)
 
 
-def results_table(run):
-    lines = [f"Run: {run}.", ""]
-    lines.append("| Row | Limit | " + " | ".join(CORNER_ORDER) + " | Source | Status |")
-    lines.append("|---|---|" + "---|" * len(CORNER_ORDER) + "---|---|")
-    for config, folder, prefix in (("baofe.toml", SIGNOFF, ""), ("csa_core.toml", CORE, "csa_core: ")):
+def table_lines(configs, order):
+    lines = ["| Row | Limit | " + " | ".join(order) + " | Source | Status |"]
+    lines.append("|---|---|" + "---|" * len(order) + "---|---|")
+    for config, folder, prefix in configs:
         values, statuses = run_values(folder)
         for row in spec_rows(config):
-            cells, source = row_cells(row, values.get(row["name"]), SOURCES[config])
+            cells, source = row_cells(row, values.get(row["name"]), SOURCES[config], order)
             status = statuses.get(row["about"], "not in the run's table")
             name = f"{prefix}{row['about']}"
-            lines.append(
-                f"| {name} | {limit_text(row)} | " + " | ".join(cells[corner] for corner in CORNER_ORDER) + f" | {source} | {status} |"
-            )
+            lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells[corner] for corner in order) + f" | {source} | {status} |")
+    return lines
+
+
+def results_table(run):
+    lines = [f"Run: {run}.", ""]
+    lines += table_lines((("baofe.toml", SIGNOFF, ""), ("csa_core.toml", CORE, "csa_core: ")), CORNER_ORDER)
+    lines += ["", "Fast transistors at 85 C, with res and cap low (signoff/fast_hot.toml in the same run):", ""]
+    lines += table_lines((("fast_hot.toml", HOT, ""),), HOT_ORDER)
     return "\n".join(lines)
 
 

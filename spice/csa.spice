@@ -16,18 +16,18 @@ xmpn nref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=1 ad=2.78 as=2.78 pd=
 xmnr nref nref nrs vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xrnr nrs vss vss sky130_fd_pr__res_high_po_0p35 l=96.8
 
-* the sink copies the reference 130 times, so its gate is filtered far below the shaper
+* the sink copies the reference 134 times, so its gate is filtered far below the shaper
 * band. the gate capacitor must be large against the sink's cgs, or the gate follows the
 * source at signal frequencies and the degeneration no longer cuts noise.
 xrnf nref vbn vss sky130_fd_pr__res_high_po_0p35 l=80
 xmcap vss vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 
 * fold sink, long channel over 0.47 V of degeneration
-xmsk fold vbn nsk vss sky130_fd_pr__nfet_01v8 w=534 l=2 nf=30 ad=77.43 as=79.89 pd=565.16 ps=583.22
-xrsk1 nsk vss vss sky130_fd_pr__res_high_po w=2.85 l=25
-xrsk2 nsk vss vss sky130_fd_pr__res_high_po w=2.85 l=25
-xrsk3 nsk vss vss sky130_fd_pr__res_high_po w=2.85 l=25
-xrsk4 nsk vss vss sky130_fd_pr__res_high_po w=2.85 l=25
+xmsk fold vbn nsk vss sky130_fd_pr__nfet_01v8 w=555 l=2 nf=30 ad=80.48 as=83.03 pd=587.4 ps=606.2
+xrsk1 nsk vss vss sky130_fd_pr__res_high_po w=2.96 l=25
+xrsk2 nsk vss vss sky130_fd_pr__res_high_po w=2.96 l=25
+xrsk3 nsk vss vss sky130_fd_pr__res_high_po w=2.96 l=25
+xrsk4 nsk vss vss sky130_fd_pr__res_high_po w=2.96 l=25
 
 * cascode bias, a dense lvt diode over a copy of the sink's degeneration. the fold then
 * sits a fixed margin above the sink's vdsat at every corner, and the lvt cascode keeps vcn

@@ -11,10 +11,12 @@ xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16
 xrnf nb bn vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcnf vss bn vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=5 as=8.7 ad=5.8 ps=62.3 pd=41.2
 
-* pole and output levels, 0.75 and about 0.61 of vdd
+* pole and output levels, 0.75 and about 0.62 of vdd
+* vvg puts shaper_out's rest near 0.45 V at 1.62 V, which the arming pair on avg needs at the peak
+* of 100 fC when hot
 xrd1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=53.7
-xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=246.3
+xrd2 vhi vvg vss sky130_fd_pr__res_high_po w=0.35 l=51.7
+xrd3 vvg vss vss sky130_fd_pr__res_high_po w=0.35 l=248.3
 xchi vss vhi vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 xcvg vss vvg vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=10 nf=8 as=11.6 ad=11.6 ps=86.32 pd=86.32
 

@@ -21,7 +21,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The CFD comparator has no rest state because both inputs sit on one DC node. With a negative offset it rests fired and out rises on the arm edge.
      - serious
      - The output is held unfired while arm is low, with f = 0.5 and a three-section RC delay. As built, the latch runs freely and its output is gated by arm, because releasing a held latch kicked the inputs.
-     - channel and walk benches, which require exactly one pulse per charge; the cfd_offset run with a 3 mV source in series with one CFD input, of both signs (4.5 ns of walk at tt for either sign on the final channel, recorded in the design notes)
+     - channel and walk benches, which require exactly one pulse per charge; the cfd_offset run with a 3 mV source in series with one CFD input, of both signs (5.0 and 3.5 ns of walk at tt for +3 and -3 mV, recorded in the design notes)
    * - 3
      - With a one-pole delay the walk is 1.3 to 3.4 ns per mV at 10 fC, so hysteresis and the worst of 16 offsets give 4 to 10 ns.
      - serious
@@ -222,3 +222,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - moderate
      - ENC of every setting from the noise bench, printed. Only the 50 ns setting has a limit.
      - noise run of every setting, listed until it is built
+   * - 43
+     - At ff, 85 C, res and cap low, xaoo rested in triode and ENC read 1564 and 1531 e.
+     - moderate
+     - xaos at the mirror's density, fold sink 4 % wider. ENC unmet after three attempts.
+     - fast_hot rows; twelve-crossing headroom run

@@ -134,8 +134,9 @@ xaop nao vvg to vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps
 xaom nad go to vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=5.8 ad=5.8 ps=43.16 pd=43.16
 xaod nad nad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xaoo nao nad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* xaos runs at the mirror's length and near its current density, so nao rests about a mirror's vsg
-* below vdd. a wide short xaos needed only 0.25 V at ff, 85 C and left xaoo in triode.
+* xaos runs at the mirror's length and within a factor of 2.5 of its current density, so nao rests
+* about a mirror's vsg below vdd. a wide short xaos needed only 0.25 V at ff, 85 C and left xaoo
+* in triode.
 xaos shaper_out nao vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 as=4.35 ad=4.35 ps=33.48 pd=33.48
 xaok shaper_out bn vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 nf=8 as=15.08 ad=15.08 ps=111.24 pd=111.24
 xaoc nao nco sky130_fd_pr__cap_mim_m3_1 w=16 l=16

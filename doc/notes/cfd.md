@@ -240,7 +240,7 @@ With that fixture, the final channel with the arming cell before this revision a
 
 Once shaper_out stands far above avg the signal pair is fully steered, xin_avg carries the whole 8 uA into sum_n, and the threshold pair's share lands there too. sum_n then rises by about a quarter of a volt and sum_p falls by as much, so xin_avg keeps 25 mV over its Vdsat at the peak of a 100 fC pulse at ss, 1.62 V, -20 C and -39 mV at ff, 1.62 V, 85 C, against 516 and 278 mV at rest (runs/headroom.sp, schematic). xin_thr keeps 62 and 118 mV there. The comparator is fully tripped at that moment, so the trip points and the timing do not depend on it, but the review asked for 50 mV on every pair device.
 
-A pair of nfet_01v8_lvt diodes (w = 1 um, l = 0.5 um), connected anti-parallel between sum_p and sum_n so that they stay off near the trip, was tried first. It moved the margins at the peak only to 33 and -37 mV, because the diodes see 0.25 V of source bias and need about 0.5 V of difference to conduct, which is all the swing there is (the same headroom command on a scratch copy of the cell, not kept). It was not adopted. The swing is the loads' drop times the share of the tail that moves, so it falls with the load resistance, which is also the arming comparator's speed lever. The faster first stage of the next section swings about 0.2 V, and at the peak xin_avg keeps 217 mV at ss, 1.62 V, -20 C and 74 mV at ff, 1.62 V, 85 C, and xin_thr 254 and 234 mV (the same headroom commands, schematic).
+A pair of nfet_01v8_lvt diodes (w = 1 um, l = 0.5 um), connected anti-parallel between sum_p and sum_n so that they stay off near the trip, was tried first. It moved the margins at the peak only to 33 and -37 mV, because the diodes see 0.25 V of source bias and need about 0.5 V of difference to conduct, which is all the swing there is (the same headroom command on a scratch copy of the cell, not kept). It was not adopted. The swing is the loads' drop times the share of the tail that moves, so it falls with the load resistance, which is also the arming comparator's speed lever. The faster first stage of the next section swings about 0.2 V. With it and the shaper as it now stands, at the peak xin_avg keeps 231 mV at ss, 1.62 V, -20 C and 51 mV at ff, 1.62 V, 85 C, and xin_thr 255 and 228 mV (the headroom run of `make records` at the twelve crossings of supply and temperature, schematic). At tt and ss with 1.62 V and 85 C xin_avg keeps only 38 and 45 mV, short of the 50 mV asked, and that stands in `signoff/pending` (headroom_arming_avg).
 
 ### The arming comparator armed late
 

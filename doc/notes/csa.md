@@ -12,7 +12,7 @@ The charge amplifier is split in two cells. csa_core holds the input device M1 (
 
 ## Operation
 
-M1 carries the difference between the fold sink (631 uA at tt) and the PMOS load (53 uA), 578 uA at tt and 552 uA at ss_1v62_85C. The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls below csa_out, so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level. The follower runs at low density (W = 16 um, 1.1 uA), so csa_out rests only 77 mV above the input at tt, 101 mV at ss, 1.62 V, -20 C and 0 mV at ff, 1.62 V, 85 C. The low rest level gives the load and its cascode the room they need at the fast, hot, low-supply crossing.
+M1 carries the difference between the fold sink (655 uA at tt) and the PMOS load (53 uA), 602 uA at tt and 575 uA at ss_1v62_85C. The sink is 555 um over four 2.96 um resistors, 4 % wider than the first noise revision's, for the ENC rows at ff, 85 C (shaper notes, "Output mirror in triode when hot"). The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls below csa_out, so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level. The follower runs at low density (W = 16 um, 1.1 uA), so csa_out rests only 77 mV above the input at tt, 101 mV at ss, 1.62 V, -20 C and 0 mV at ff, 1.62 V, 85 C. The low rest level gives the load and its cascode the room they need at the fast, hot, low-supply crossing.
 
 Mf (pfet_01v8_lvt, W = 20 um, L = 5 um, own well at csa_ls) has its gate at vgf. vgf is set by a replica of four Mf units whose source sits at a copy of vcr, not at csa_ls. Charge stored on Cf raises csa_ls and with it the source of Mf, while vgf stays put, so Mf's conductance grows with the stored charge instead of saturating. The copy of vcr is made by two lvt devices at equal current density, one with its gate at vcr and one diode-connected, so that vcr itself carries no DC current. The gate of the first is fed from vcr through 0.93 MOhm of poly with 0.85 pF to vdd, so that the copy's own noise stays off vcr. The shaper's Mpz is an exact copy of Mf on the same vgf and csa_ls.
 
@@ -24,7 +24,7 @@ Each level in the stack is set by a copy of the device whose headroom it guards,
 
 | Line | Generator | What it holds |
 |---|---|---|
-| vbn (sink gate) | 5 uA from vbp into a 4.5 um by 2 um nfet diode over a copy of the sink's degeneration, filtered by 80 um of poly into a 240 um by 10 um nfet | sink current at 129 times the reference, 0.47 V across the degeneration at tt |
+| vbn (sink gate) | 5 uA from vbp into a 4.5 um by 2 um nfet diode over a copy of the sink's degeneration, filtered by 80 um of poly into a 240 um by 10 um nfet | sink current at 134 times the reference, 0.47 V across the degeneration at tt |
 | vcn (NMOS cascode gate) | 2.8 uA from vbp into a dense nfet_01v8_lvt diode (0.56 um by 2 um) over a second copy of the degeneration | fold 60 to 75 mV above the sink's Vdsat at both crossings |
 | nbd | 2.4 uA from vbp into a 2 um by 4 um nfet diode, no degeneration | follower sink (1.1 uA) and the current of the vcp generator |
 | vcp (PMOS cascode gate) | 2.4 uA through a 49 um poly resistor and a 10 um by 2 um pfet diode below vdd, filtered by 200 um of poly into a 20 um by 20 um pfet | load 65 to 75 mV above its Vdsat at both crossings |
@@ -38,7 +38,7 @@ In bias the replica of M1 sits in a folded cascode built like the CSA's (an lvt 
 
 Every bias line that reaches the signal path is filtered far below the shaper band, with a large capacitor behind a short resistor. At a fixed time constant the resistor's noise voltage in band falls as the square root of its value, so the short resistor keeps the start-up time and lowers the noise. The load's gate (vbp) sits behind 70 kOhm and 13 pF of pfet capacitance, the sink's gate behind the 240 um by 10 um nfet capacitor, the cascode gates behind about 300 and 190 kOhm. vcp needs its filter because the load sits close to the edge of saturation, where its drain conductance turns noise on its source into output current (see the design failures).
 
-Every source in the pair reaches the input as its noise current over gm1. The fold sink's noise is about 4kT I/V, V being its degeneration, so it falls with V and with the sink's share of the transistor noise, which the wider sink (534 um) cuts. The load's is 4kT gamma gm, so it falls with its current and with its gm/Id. Cutting the load current from 58 to 53 uA also moves 5 uA into M1 at the same sink current.
+Every source in the pair reaches the input as its noise current over gm1. The fold sink's noise is about 4kT I/V, V being its degeneration, so it falls with V and with the sink's share of the transistor noise, which the wider sink (555 um) cuts. The load's is 4kT gamma gm, so it falls with its current and with its gm/Id. Cutting the load current from 58 to 53 uA also moves 5 uA into M1 at the same sink current.
 
 Shares of the output noise at ss_1v62_85C by group, csa_core extracted, from the noise bench with its noise solve checked as the next section describes (runs build/csa_ncp_origb and build/csa_ncp_v2b of a scratch copy of benches/noise.sp with `.options pivrel=1e-2`, not kept):
 

@@ -12,7 +12,7 @@ A long chain cannot charge Ccc to vhi - vcr after power-up in time, so an assist
 
 The pole capacitors are native nfet_03v3_nvt devices (w = 260 um, l = 0.9 um, 0.74 pF). Their threshold is near zero, so they stay in strong inversion over the whole swing of p1 and p2 (up to 0.34 V at 100 fC), and they move by under 1.3 % over the corners. Each pole resistor is 12.1 um of poly (12.7 kOhm). The first follower runs its pair at 15 uA a side and its sink at 50 uA, because x0 falls by up to 0.5 V in 6 ns at ff_1v98_m20C and the follower must sink Ra's current and its own Miller current on that edge. The second follower keeps 10 uA a side and a 31 uA sink. Every nfet sink mirrors bn, whose reference now runs at half the old current density, so the sinks keep about 0.13 V of vdsat and the followers' tails keep 67 mV or more at the peak of a 100 fC pulse at ss_1v62_m20C.
 
-The third follower drives Rin into the output stage's virtual ground fo. Rf is four units of res_high_po (w = 0.69 um) in series and Rin one unit of 5.96 um, so Rf/Rin = 2.7, and C3 (23.8 um MIM) across Rf makes the third pole. The output stage's noise gain is 3.7 below that pole and falls to 1 above it. Its pair (nfet_01v8_lvt, w = 40 um, 30 uA each) is compensated by 0.5 pF with a 1.5 um poly zero resistor. Rin carries the rest level difference between p3 and shaper_out (about 70 uA at tt), sourced by the third follower and sunk by the output stage's 130 uA sink, and the output pfet rests near 60 uA. The baseline is vvg (1 + Rf/Rin) - p3 Rf/Rin. vvg is about 0.61 vdd, and both vhi and vvg come from one filtered resistor string on vdd. The vvg filter capacitor is 800 um2 of nfet_01v8_lvt, because its kT/C noise reaches the output at the full output gain.
+The third follower drives Rin into the output stage's virtual ground fo. Rf is four units of res_high_po (w = 0.69 um) in series and Rin one unit of 5.96 um, so Rf/Rin = 2.7, and C3 (23.8 um MIM) across Rf makes the third pole. The output stage's noise gain is 3.7 below that pole and falls to 1 above it. Its pair (nfet_01v8_lvt, w = 40 um, 30 uA each) is compensated by 0.5 pF with a 5 um poly zero resistor. The output device xaos (pfet_01v8_lvt, w = 30 um, l = 1 um) has the mirror's length and runs within a factor of 2.5 of its current density, so nao rests about a mirror's Vsg below vdd and the mirror output xaoo stays saturated at every crossing of supply and temperature. Rin carries the rest level difference between p3 and shaper_out (55 to 90 uA over the crossings), sourced by the third follower and sunk by the output stage's 130 uA sink, and xaos carries the rest (39 to 74 uA). The baseline is vvg (1 + Rf/Rin) - p3 Rf/Rin. vvg is about 0.62 vdd, and both vhi and vvg come from one filtered resistor string on vdd. shaper_out then rests near 0.45 V at 1.62 V and 0.54 V at 1.98 V at every process and temperature, and the arming comparator's pair device on avg needs that level at the peak of 100 fC when hot. The vvg filter capacitor is 800 um2 of nfet_01v8_lvt, because its kT/C noise reaches the output at the full output gain.
 
 ## Ports
 
@@ -30,35 +30,37 @@ The ports are unchanged from the first cut of this revision.
 
 ## Results
 
-Figures are from `signoff sim signoff/baofe.toml BENCH --corner CORNER --samples 0` (csa_core extracted, the other blocks from their schematics, build/shaper_fin_BENCH_CORNER). The ENC column gives the noise bench as it runs and, in brackets, the same bench with the CFD latch regularised (see "ENC moved with netlist changes that do not touch the signal" below), which is the figure used to compare designs.
+Figures are from the signoff run of the circuits of commit 82e8cf7 (signoff/baofe.toml at the four corners and signoff/fast_hot.toml at ff with res and cap low, 85 C), csa_core extracted and the other blocks from their schematics.
 
 | Corner | Gain (mV/fC) | INL | Peaking (ns) | Undershoot | ENC (e) | Worst shaper loop | CSA loop | Pole C spread |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27C | 5.05 | 0.20 % | 48.87 to 49.71 | 0.3 to 0.7 % | 1224 (1253) | 67.9 deg | 89.4 deg | |
-| ss_1v62_85C | 4.79 | 0.07 % | 58.22 to 59.48 | 0.6 to 1.1 % | 1418 (1418) | 70.5 deg | 89.4 deg | |
-| ss_1v62_m20C | 5.05 | 0.13 % | 52.13 to 52.76 | 0.2 to 0.5 % | 1010 (996) | 69.6 deg | 92.5 deg | 0.83 % |
-| ff_1v98_m20C | 5.08 | 0.37 % | 40.66 to 41.43 | 0.2 % | 1160 (1160) | 65.2 deg | 89.8 deg | 0.54 % |
+| tt_1v80_27C | 4.99 | 0.29 % | 49.20 to 49.42 | 0.13 to 0.28 % | 1178 | 67.9 deg | 87.5 deg | |
+| ss_1v62_85C | 4.74 | 0.12 % | 59.11 to 59.52 | 0.33 to 0.59 % | 1328 | 70.5 deg | 88.0 deg | |
+| ss_1v62_m20C | 4.95 | 0.10 % | 52.39 to 52.70 | 0 | 975 | 71.2 deg | 91.6 deg | 0.83 % |
+| ff_1v98_m20C | 4.99 | 0.44 % | 41.15 to 41.50 | 0.10 to 0.16 % | 1116 | 65.2 deg | 88.5 deg | 0.54 % |
+| ff, 1.62 V, 85 C | 4.50 | 0.54 % | 47.18 to 47.46 | 0.14 to 0.32 % | 1552 | | | |
+| ff, 1.98 V, 85 C | 4.55 | 0.77 % | 46.82 to 47.15 | 0.18 to 0.31 % | 1522 | | | |
 
-The channel draws 2.33 mW at tt_1v80_27C (power bench), against 2.36 mW before this revision. At every corner the polarity bench gives no pulse for a positive 100 fC hit, the start-up bench is met with out quiet from 50 us, the overload bench fires once for the 10 fC hit after 1 pC (the 1 pC hit itself still fires twice, as before), the leakage bench fires once with the 10 fC gain within -1.7 to +2.0 %, and the channel bench is met. Walk is 0.73 to 1.00 ns with arm 10.8 to 16.1 ns ahead of out at 10 fC. The model bench agrees within 0.46 % at tt_1v80_27C and 0.74 % at ss_1v62_85C.
+The ENC row is missed at the two fast, hot corners, and the section "Output mirror in triode when hot" below gives the attempts. The channel draws 2.453 mW at tt_1v80_27C (power bench). At the four corners of the same run the polarity bench gives no pulse for a positive 100 fC hit, the start-up bench is met with out quiet from 50 us, a 1 pC hit gives one pulse and the 10 fC hit 5 us after it fires once, the leakage bench fires once with the 10 fC gain within -0.9 to +2.0 %, two 50 fC hits fire twice from 100 ns (75 ns at ff_1v98_m20C), and the channel bench is met. Walk is 1.00 to 1.30 ns with arm 22.3 to 31.6 ns ahead of out at 10 fC. The model bench agrees within 1.52 %. The same benches at ff, 85 C, 1.62 and 1.98 V (`signoff sim` with `--at`, csa_core extracted) give the same outcomes, with walk 1.01 and 1.55 ns and the 10 fC gain 1.1 and 3.8 % lower with 100 nA of leakage.
 
-Over 16 mismatch samples at tt_1v80_27C (`--samples 16`, build/shaper_fin_mc_pulse, _channel and _walk) INL is 0.11 to 0.31 %, the channel bench is met in every sample, walk is 0.02 to 2.03 ns and arm leads out by 11.2 to 15.3 ns at 10 fC.
+Over the 16 mismatch samples of the run at tt_1v80_27C, INL over the walk bench's charges is 0.18 to 0.36 %, every sample fires once at each charge from 10 to 100 fC and never at 0 and 1.5 fC, walk is 0.37 to 2.51 ns and arm leads out by 23.6 to 28.6 ns at 10 fC.
 
-At ss_1v62_85C the output noise divides as follows (runs/noise_shares.sp, build/shaper_fin_ns, csa_core extracted), in e rms of the 1418 e total: csa_core 950, the rest of the CSA 715, CR amplifier 339, R1 305, the stages after the CR network 599, bias 155, Mpz 72, the rest 40. Before this revision the shaper's three rows were 502, 468 and 741 e.
+At ss_1v62_85C the output noise divides as follows (runs/noise_shares.sp in `make records`, csa_core extracted), in e rms of the run's own 1318 e: csa_core 882, fold sink 440, PMOS load 358, CR amplifier 346, R1 299, the stages after the CR network 599, the rest 265.
 
-Headroom was read from a scratch transient of a 100 fC pulse that records Vds minus Vdsat of every amplifier device (scratch/hr.sp, not kept). At ss_1v62_m20C the smallest margins are the first follower's tail (67 mV at the peak) and xa0s (0.21 V at the peak). At ff, 1.62 V, 85 C every follower device and xa0s keep 0.17 V or more. The output stage's mirror output (xaoo) is 80 mV into triode at rest there, as it was before this revision (89 mV).
+Headroom comes from runs/headroom.sp (`make records`, schematic core) at the twelve crossings of 1.62 and 1.98 V with -20 and 85 C at tt, ss and ff. The output mirror xaoo keeps 0.18 V over its Vdsat at rest and 0.13 V over a 100 fC pulse at the worst of them (ff, 1.98 V, 85 C), where its gm/gds is 28 (opout scratch deck). Of the shaper devices that the run lists, the smallest margins at ss, 1.62 V, -20 C are the output stage's pair (0.15 V at the peak) and xa0s (0.20 V at the peak). The followers are not in the list.
 
 ## Peaking budget
 
-Each time constant's corner factor was taken from the kit with runs/corner_factors.sp (a MIM unit for C1, a 20 um MIM for C3, the native pole capacitor at 1.2 V). The CSA column is the 10 to 90 % rise of csa_out at 1 fC divided by 2.2 (scratch probe of inner nodes, not kept). The model bench fits 12.1 ns at tt_1v80_27C and 13.4 ns at ss_1v62_85C for the same rise. The peaking column is the whole channel's (pulse bench, range over charges).
+Each time constant's corner factor was taken from the kit with runs/corner_factors.sp (a MIM unit for C1, a 20 um MIM for C3, the native pole capacitor at 1.2 V). The CSA column is the single-pole rise that the model bench fits, and the peaking column is the whole channel's (pulse bench, range over charges), both from the signoff run of commit 82e8cf7.
 
 | Corner | R | MIM | MOS C | R1 C1 | pole RC | Rf C3 | CSA rise (ns) | Peaking (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 9.8 | 48.87 to 49.71 |
-| ss_1v62_85C | 1.137 | 1.139 | 0.987 | 1.295 | 1.122 | 1.280 | 11.1 | 58.22 to 59.48 |
-| ss_1v62_m20C | 1.079 | 1.139 | 0.994 | 1.229 | 1.073 | 1.214 | 8.9 | 52.13 to 52.76 |
-| ff_1v98_m20C | 0.864 | 0.871 | 1.013 | 0.753 | 0.876 | 0.762 | 9.1 | 40.66 to 41.43 |
+| tt_1v80_27C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 11.9 | 49.20 to 49.42 |
+| ss_1v62_85C | 1.137 | 1.139 | 0.987 | 1.295 | 1.122 | 1.280 | 13.0 | 59.11 to 59.52 |
+| ss_1v62_m20C | 1.079 | 1.139 | 0.994 | 1.229 | 1.073 | 1.214 | 10.0 | 52.39 to 52.70 |
+| ff_1v98_m20C | 0.864 | 0.871 | 1.013 | 0.753 | 0.876 | 0.762 | 11.8 | 41.15 to 41.50 |
 
-Two time constants (R1 C1 and Rf C3) are poly against MIM and move by 0.75 to 1.30, and the two RC poles move by 0.88 to 1.12. The extreme ratio is 1.463 (59.48 over 40.66 ns), so the row holds with 0.66 ns to spare at ff_1v98_m20C and 0.52 ns at ss_1v62_85C, and the typical peaking (49.3 ns at the middle of its range) sits near the middle of the extremes (50.1 ns). Two changes narrowed the ratio from 1.49: the native capacitors move slightly against the poly, and the slower CSA at N = 2 adds a lag that is nearly the same at every corner.
+Two time constants (R1 C1 and Rf C3) are poly against MIM and move by 0.75 to 1.30, and the two RC poles move by 0.88 to 1.12. The extreme ratio is 1.446 (59.52 over 41.15 ns), so the row holds with 1.15 ns to spare at ff_1v98_m20C and 0.48 ns at ss_1v62_85C, and the typical peaking (49.3 ns at the middle of its range) sits near the middle of the extremes (50.3 ns). Two changes narrowed the ratio from 1.49: the native capacitors move slightly against the poly, and the slower CSA at N = 2 adds a lag that is nearly the same at every corner.
 
 At the crossings of runs/crossings.toml (pulse bench, csa_core extracted, build/shaper_fin_pulse_CROSSING) the peaking is 51.14 to 51.95 ns at ss, 1.98 V, -20 C, 46.93 to 48.07 ns at ff, 1.62 V, 85 C, 38.33 to 38.83 ns at ss with res and cap low, 1.62 V, -20 C, 43.71 to 44.09 ns at ss with res and cap low, 1.62 V, 85 C, 54.89 to 55.73 ns at ff with res and cap high, 1.98 V, -20 C, and 63.12 to 63.32 ns at ff with res and cap high, 1.98 V, 85 C. The two passives-against-transistors misses stand as before (37.98 and 63.38 ns). Gain is 4.34 to 5.23 mV/fC and INL 0.37 % or less at every crossing.
 
@@ -77,6 +79,8 @@ ENC is the integrated output noise of the noise bench over the peak gain of a 1 
 | 12, adopted | 11 with N = 2 (eight Cpz units, two Mpz, C1 two units), time constants cut by 8 % for the slower CSA | 1253 e | 1418 e | 996 e | 1160 e |
 
 Attempt 8 gave INL of 1.64 % at ff_1v98_m20C, and attempts 8 and 9 peaked from 39.6 and 39.1 ns there, so neither was kept as it stood. Attempt 10 is the third-pole move of the peaking budget. It adds 165 e at ss_1v62_85C, because the fourth follower, Rin and the output stage then see no pole after them and their noise reaches the output over the output stage's whole bandwidth. With C3 kept at a quarter of its area as a fast fourth pole, the same structure gave 1530 e with the peaking at 62.7 ns at ss_1v62_85C. The third pole therefore stays as Rf with C3.
+
+The output stage and the fold sink changed afterwards for the ENC rows at ff, 85 C ("Output mirror in triode when hot" under Failures met).
 
 ## Failures met
 
@@ -122,8 +126,22 @@ Attempt 8 gave INL of 1.64 % at ff_1v98_m20C, and attempts 8 and 9 peaked from 3
 
 **Wide gate stopper at vg.** A 5.73 um wide xsg0 would take its 94 e to about 45 e, a gain of 3 e at ss_1v62_85C, but the stability bench's injection assumes stoppers of one size and found no unity crossing for the CR loop with it. It stays 1.41 um wide.
 
+**Output mirror in triode when hot.** The output device xaos was w = 90 um, l = 0.5 um at about 60 uA, nine times below the current density of the mirror diode xaod, and at ff, 85 C it needed only about 0.25 V of source-gate voltage. nao sat that close to vdd, so the mirror output xaoo rested 81 and 120 mV into triode at 1.62 and 1.98 V (gm/gds 2.9 and 2.0 against 27 at tt_1v80_27C, opout scratch deck), and 17 mV into triode over a 100 fC pulse at tt, 1.98 V, 85 C (headroom run at the twelve crossings, schematic core). The stage's loop gain at 1 kHz fell to 13 and 9 (shaper_loop bench), the channel's gain at 1 fC to 4.19 and 4.07 mV/fC, and ENC read 1564.5 and 1531.1 e there against 1500 e (signoff run of signoff/fast_hot.toml on the circuits of commit 7ae1fcb, csa_core extracted). The stage also expanded as nao fell and the mirror left triode, which hid a compression of 3 % at 100 fC in the CR stage at ff, 1.98 V, 85 C, and it carried a systematic offset that lifted the rest level of shaper_out by up to 47 mV when hot.
+
+Restoring the gain did not lower the ENC, because the lost gain came after every large noise source. Against the signal, the noise between 10 and 100 MHz, half of the output noise there, rose by 2.6 % (the noise bench's spectra at ff, 1.62 V, 85 C), because the triode stage had filtered that band. Three attempts at the ENC rows at ff, 85 C are recorded, all with csa_core extracted. Attempts 1 and 2 come from signoff runs of signoff/fast_hot.toml (attempt 2 also of signoff/baofe.toml, attempt 1 from `signoff sim` of its noise and power benches), and attempt 3 from `signoff sim` of the same benches on a scratch copy:
+
+| Attempt | Change | ff, 1.62 V, 85 C | ff, 1.98 V, 85 C | ss_1v62_85C | Power at tt | Outcome |
+|---|---|---|---|---|---|---|
+| before | as built, commit 7ae1fcb | 1564.5 e | 1531.1 e | 1344.8 e | 2.409 mW | |
+| 1 | xaos w = 30 um, l = 1 um, at the mirror's length and within a factor of 2.5 of its density, zero resistor 5 um (commit abd3a07) | 1576.7 e | 1547.5 e | 1348.0 e | 2.408 mW | adopted, the mirror saturated and the gain there 4.46 and 4.51 mV/fC |
+| 2 | 1 with the fold sink 4 % wider, M1 at 602 uA at tt (commit 876ec6e) | 1552.2 e | 1522.3 e | 1327.8 e | 2.452 mW | adopted |
+| 3 | 1 with the fold sink 7 % wider, M1 at 622 uA | 1533.0 e | 1502.4 e | 1312.2 e | 2.488 mW | not adopted, 12 uW left of the power row |
+
+Four scratch variants did worse (`signoff sim`, not kept). A mirror twice as wide with xaos w = 40 or 60 um read 1582 and 1591 e at ff, 1.62 V, 85 C. The CSA load cut to 80 um, which moves about 14 uA into M1 at the same power, took the peaking at ss_1v62_85C to 60.33 ns with attempt 2's sink. On the circuit as it stood, a Miller capacitor twice as large read 2.8 % lower ENC there, but lengthened the peaking by 2.4 to 3.0 ns at ss_1v62_85C and ff_1v98_m20C and cut the gain by 8 %. Half of xaos's standing current moved into M1 (the output sink at 100 uA, the fold sink 7 % wider) put the mirror back into triode over the pulse at 1.98 V and left the output loop 51.8 deg at ff, 1.98 V, -20 C.
+
+The rows stay unmet. At ff, 1.62 V, 85 C the input core alone gives 1002 e of the 1541 e that runs/noise_shares.sp reads there (commit 82e8cf7), and its noise grows with temperature because M1 runs in weak inversion. The fold sink (60 mV over its Vdsat there) and the PMOS load (65 mV) sit at their headroom at 1.62 V, the stages after the CR network are held by cr_out's swing at ss_1v62_m20C, and res and cap low give the channel's shortest peaking at 85 C (47 ns). By the trend of attempts 2 and 3, 1500 e needs about 8 % more sink current than attempt 2, near 100 uW at tt, against the 47 uW that the power row leaves. With the mirror saturated the output stage no longer lifts the rest level, so vvg was raised by 8 mV (commit 82e8cf7) to keep shaper_out near 0.45 V at 1.62 V, where the arming comparator's pair on avg keeps 38 mV or more over its Vdsat at the peak of 100 fC at every crossing (16 mV without the change).
+
 ## Open items
 
-- ENC is 1418 e at ss_1v62_85C (1253 e at tt_1v80_27C), with the CR amplifier at 339 e, R1 at 305 e and the stages after the CR network at 599 e. The largest single items left in the shaper are the pole resistors (154 and 173 e), the output stage's pair (160 and 166 e) and the second and third followers' pairs (141 to 146 e each).
-- The peaking ratio is 1.46. Moving the third pole onto a MOS capacitor costs about 165 e at ss_1v62_85C (attempt 10), so the margins stay near 0.5 ns.
-- The output stage's mirror (xaoo) is in triode at rest at ff, 1.62 V, 85 C. A wider mirror would fix it at some noise.
+- ENC is 1552 and 1522 e at ff, 85 C with 1.62 and 1.98 V, against 1500 e, and 1328 e at ss_1v62_85C. The attempts are in "Output mirror in triode when hot" above.
+- The peaking ratio is 1.45. Moving the third pole onto a MOS capacitor costs about 165 e at ss_1v62_85C (attempt 10), so the margin at ss_1v62_85C stays near 0.5 ns.

@@ -74,6 +74,7 @@ records: venv gds
 	$(RUN) signoff sim runs/runs.toml charge_time --corner ss_1v62_m20C --schematic --out build/records/charge_time_schematic | tail -n 1
 	@grep "Total analysis time" build/records/charge_time_schematic/spec/charge_time/ss_1v62_m20C/run.log
 	$(RUN) signoff sim runs/runs.toml block_current --corner tt_1v80_27C --out build/records/block_current | grep -v '^Not a sign-off'
+	@rm -rf build/records/headroom_*
 	@for corner in tt_1v80_27C ss_1v62_85C ff_1v98_m20C; do \
 	  $(RUN) signoff sim runs/runs.toml headroom --corner $$corner --at vdd=1.62,1.98 --at temp=-20,85 --schematic \
 	    --out build/records/headroom_$$corner -j 4 > build/records/headroom_$$corner.log || exit 1; \

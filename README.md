@@ -79,7 +79,7 @@ Run the tests (the model compiled from model/channel.va, the measurement and mod
 
     make test
 
-On the project's 8-core machine `make test` took 20 min 54 s in a fresh clone of commit e02ed2a with an empty HOME (`.ci/run` of 2026-12-21: 120 tests, both configurations SIGNOFF PASS), and 32 min 4 s for commit 305396b, whose walk runs were 2 us long.
+On the project's 8-core machine `make test` took 8 min 6 s in a fresh clone of commit 5c50d6a with an empty HOME (`.ci/run` of 2026-12-21: 120 tests, baofe and csa_core SIGNOFF PASS, fast_hot SIGNOFF OPEN with its ENC row in `signoff/pending`).
 
 Recorded runs outside CI: `make records` (CPU time of one charge, idle current of each block, headroom at the twelve crossings of supply and temperature at tt, ss and ff, noise shares by budget group at tt_1v80_27C and ss_1v62_85C, arming trip points over mismatch, the CFD offset run), `make crossings` (each block's shortest bench and the noise bench at the crossings of the specification's ranges) and `make model-records` (the model's linearity in 1 fC steps, ENC against strip capacitance from 5 to 40 pF and the output noise spectrum, at tt_1v80_27C and ss_1v62_85C). `make plots` redraws doc/csa_core_layout.png from the layout script, and `make datasheet RUN_NAME='...' RECORDS_RUN='...'` redraws the datasheet's curves and the results tables after `make signoff` and `make model-records`, naming both runs.
 

@@ -12,7 +12,7 @@ The charge amplifier is split in two cells. csa_core holds the input device M1 (
 
 ## Operation
 
-M1 carries the difference between the fold sink (655 uA at tt) and the PMOS load (53 uA), 602 uA at tt and 575 uA at ss_1v62_85C. The sink is 555 um over four 2.96 um resistors, 4 % wider than the first noise revision's, for the ENC rows at ff, 85 C (shaper notes, "Output mirror in triode when hot"). The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls below csa_out, so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level. The follower runs at low density (W = 16 um, 1.1 uA), so csa_out rests only 77 mV above the input at tt, 101 mV at ss, 1.62 V, -20 C and 0 mV at ff, 1.62 V, 85 C. The low rest level gives the load and its cascode the room they need at the fast, hot, low-supply crossing.
+M1 carries the difference between the fold sink (655 uA at tt) and the PMOS load (53 uA), 602 uA at tt and 575 uA at ss_1v62_85C (operating point of a scratch deck on the circuits of commit 876ec6e, schematic core, not kept). The sink is 555 um over four 2.96 um resistors, 4 % wider than the first noise revision's, for the ENC rows at ff, 85 C (shaper notes, "Output mirror in triode when hot"). The NMOS cascode passes the load current into csa_out. A native follower (nfet_03v3_nvt) drives csa_ls below csa_out, so the wells and gate capacitance of Mf and of the shaper's Mpz stay off csa_out. Mf carries no DC current, so csa_ls rests at the input level. The follower runs at low density (W = 16 um, 1.1 uA), so csa_out rests only 77 mV above the input at tt, 101 mV at ss, 1.62 V, -20 C and 0 mV at ff, 1.62 V, 85 C. The low rest level gives the load and its cascode the room they need at the fast, hot, low-supply crossing.
 
 Mf (pfet_01v8_lvt, W = 20 um, L = 5 um, own well at csa_ls) has its gate at vgf. vgf is set by a replica of four Mf units whose source sits at a copy of vcr, not at csa_ls. Charge stored on Cf raises csa_ls and with it the source of Mf, while vgf stays put, so Mf's conductance grows with the stored charge instead of saturating. The copy of vcr is made by two lvt devices at equal current density, one with its gate at vcr and one diode-connected, so that vcr itself carries no DC current. The gate of the first is fed from vcr through 0.93 MOhm of poly with 0.85 pF to vdd, so that the copy's own noise stays off vcr. The shaper's Mpz is an exact copy of Mf on the same vgf and csa_ls.
 

@@ -227,3 +227,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - moderate
      - xaos at the mirror's density, fold sink 4 % wider. ENC unmet after three attempts.
      - fast_hot rows; twelve-crossing headroom run
+   * - 44
+     - The datasheet gave thr as a 3 fC threshold and the overload flag from 0.5 pC, and did not define the gain.
+     - moderate
+     - Gain and INL defined; thr and flag statements corrected.
+     - channel bench; datasheet Results section

@@ -19,7 +19,7 @@ Baofe is one readout channel of a 128-channel GEM tracking and trigger chip on S
 | Port | Direction | Level | Load or source |
 |---|---|---|---|
 | in | input | rests at the input device's gate level (0.71 to 1.06 V at 1.62 V, headroom run of `make records` at the twelve crossings of supply and temperature, schematic core); negative charge | GEM strip of 20 pF (5 to 40 pF in the model's record), injection through a MIM capacitor |
-| thr | input | 15 mV above vss (no pulse at 1.5 fC and one at 10 fC at every corner, channel bench) | DAC-like source of 10 kOhm |
+| thr | input | 15 mV above vss (no pulse at 1.5 fC and one at 10 fC at every corner, channel bench of the signoff run, csa_core extracted) | DAC-like source of 10 kOhm |
 | iref | input | 10 uA sunk by the bias network | current source from vdd |
 | shaper_out | output | rests at 0.45 to 0.54 V over the four corners (walk bench of the signoff run, csa_core extracted), rises by 5 mV/fC | 0.5 pF test pad and the discriminator inputs |
 | out | output | CMOS, 0 to vdd, one pulse a hit | 20 fF |
